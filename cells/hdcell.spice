@@ -3,7 +3,7 @@
 .subckt hdcell BLRW BLW WLRW WLW VDD VSS
 
 * read side
-* wide pull-down, beta 2.4 over PG_rw: small read bump on S
+* wide pull-down, W/L 2.1 times PG_rw: small read bump on S
 XPDRW S SB VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 * long and weak: writing S from 1 to 0 rests on PG_rw alone
 XPURW S SB VDD VDD sg13_lv_pmos w=0.15u l=0.40u

@@ -1,0 +1,31 @@
+macro_idd
+.lib cornerMOSlv.lib mos_tt
+.include cells/hdcell.spice
+.include cells/precharge.spice
+.include cells/rowdec.spice
+.include cells/wdrv.spice
+.include cells/sense.spice
+.include cells/ctrl.spice
+.include cells/array.spice
+.include cells/sram16x16.spice
+.include sg13g2_stdcell.spice
+.param vdd=1.2 fclk=100e6
+.param per={1/fclk} tedge=50p thold=200p
+.options method=gear klu
+
+.include benches/macro_pins.inc
+.include benches/macro_idd.pwl
+.include benches/macro_idd.ic
+
+.tran 1n {(cycles+0.5)*per} 0 {per/20} uic
+
+* mean macro supply current over the steady cycles
+.meas tran idd_mean avg i(VDD) from={steady_from*per} to={steady_to*per}
+
+.control
+save i(VDD)
+run
+let idd = -idd_mean*1e6
+echo "idd_ua = $&idd"
+.endc
+.end

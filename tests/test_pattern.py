@@ -1,0 +1,172 @@
+# Stimulus pattern tests
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+
+import pattern  # noqa: E402
+
+PARAMS = {"per": 50e-9, "tedge": 0.2e-9, "thold": 0.7e-9, "vdd": 0.85}
+
+
+def sources(text):
+    """{pin: (times, volts)} of a PWL include, with the brace expressions evaluated."""
+    found = {}
+    for name, node, body in re.findall(r"(?m)^V(\w+) (\w+) 0 PWL\(\n((?:\+ .*\n)*?)\+ \)", text):
+        assert node == "p" + name.lower()
+        words = " ".join(line[2:] for line in body.splitlines()).split()
+        values = [eval(word.strip("{}"), {}, dict(PARAMS)) for word in words]
+        found[name] = (np.array(values[0::2]), np.array(values[1::2]))
+    return found
+
+
+def level(source, when):
+    times, volts = source
+    assert np.all(np.diff(times) > 0)
+    return np.interp(when, times, volts)
+
+
+def test_checkerboard_alternates_along_rows_and_columns():
+    words = [pattern.checkerboard(address) for address in range(16)]
+    for address in range(15):
+        assert words[address] ^ words[address + 1] == 0xFFFF
+    for word in words:
+        assert (word ^ word >> 1) & 0x7FFF == 0x7FFF
+    assert [pattern.checkerboard(address, inverse=True) for address in range(16)] == [word ^ 0xFFFF for word in words]
+
+
+def test_column_code_distinct_words_and_columns():
+    words = [pattern.column_code(address) for address in range(16)]
+    columns = [tuple(word >> column & 1 for word in words) for column in range(16)]
+    assert len(set(words)) == 16
+    assert len(set(columns)) == 16
+    assert pattern.column_code(0) == 0x8000
+    assert pattern.column_code(1) == 0x5555
+
+
+def test_macro_rw_order():
+    cycles = pattern.macro_rw()
+    assert cycles[0] == ("n",) and cycles[-1] == ("n",)
+    assert len(cycles) == 66
+    reads = pattern.expected_reads(cycles)
+    assert len(reads) == 32
+    assert [read[2] for read in reads[:16]] == [pattern.checkerboard(address) for address in range(16)]
+    assert [read[2] for read in reads[16:]] == [pattern.checkerboard(address, True) for address in range(16)]
+    assert reads[0][0] == 17
+
+
+def test_macro_words_order():
+    cycles = pattern.macro_words()
+    assert len(cycles) == 34
+    reads = pattern.expected_reads(cycles)
+    assert [read[1] for read in reads] == list(range(15, -1, -1))
+    assert [read[2] for read in reads] == [pattern.column_code(address) for address in range(15, -1, -1)]
+    assert reads[0][0] == 17
+
+
+def test_expected_word_is_last_written():
+    cycles = [("w", 3, 0x1234), ("w", 3, 0xBEEF), ("r", 3), ("w", 4, 1), ("n",), ("r", 4), ("r", 3)]
+    assert pattern.expected_reads(cycles) == [(2, 3, 0xBEEF), (5, 4, 1), (6, 3, 0xBEEF)]
+
+
+@pytest.mark.parametrize("cycles", [[("r", 2)], [("w", 16, 0)], [("w", 1, 0x10000)], [("x", 1)], [("w", 1)], []])
+def test_bad_cycles_fail(cycles):
+    with pytest.raises(pattern.PatternError):
+        pattern.expected_reads(cycles)
+
+
+def test_macro_access_moves_every_bit_both_ways():
+    reads = pattern.expected_reads(pattern.macro_access())
+    words = [read[2] for read in reads]
+    assert len(pattern.macro_access()) <= 8
+    assert any(before == 0x0000 and after == 0xFFFF for before, after in zip(words, words[1:]))
+    assert any(before == 0xFFFF and after == 0x0000 for before, after in zip(words, words[1:]))
+
+
+def test_macro_idd_steady_window():
+    cycles = pattern.macro_idd()
+    start, stop = pattern.idd_steady()
+    assert (start, stop) == (2, 10)
+    kinds = "".join(cycle[0] for cycle in cycles)
+    assert kinds == "wrwrwrwrwrw"
+    steady = [cycle for cycle in cycles[start:stop] if cycle[0] == "w"]
+    assert [cycle[2] for cycle in steady] == [0xAAAA, 0x5555, 0xAAAA, 0x5555]
+    text = pattern.expect_text(cycles, "macro_idd", pattern.idd_steady())
+    assert "# steady 2 10\n" in text
+
+
+def test_pwl_clock_and_launch_times():
+    cycles = [("w", 5, 0x00FF), ("w", 10, 0xFF00), ("r", 5), ("n",), ("r", 10), ("n",)]
+    found = sources(pattern.pwl_text(cycles, "check"))
+    assert sorted(found) == sorted(pattern.PINS)
+    per, thold, vdd = PARAMS["per"], PARAMS["thold"], PARAMS["vdd"]
+
+    # Check CLK: low at 0, rising at (k+0.5) per, falling at (k+1) per, 10-90 % in tedge
+    clock = found["CLK"]
+    assert level(clock, 0) == 0
+    for cycle in range(len(cycles)):
+        assert level(clock, (cycle + 0.5) * per) == pytest.approx(vdd / 2)
+        assert level(clock, (cycle + 0.5) * per + 0.5 * PARAMS["tedge"]) == pytest.approx(0.9 * vdd)
+        assert level(clock, (cycle + 0.75) * per) == vdd
+        assert level(clock, (cycle + 1) * per) == pytest.approx(vdd / 2)
+        assert level(clock, (cycle + 1.25) * per) == 0
+
+    # Check that cycle k's inputs stand at its rising edge and change thold after the one before
+    levels = pattern.pin_levels(cycles)
+    for cycle in range(len(cycles)):
+        for pin in ("WE", "A0", "A1", "A3", "D0", "D8"):
+            assert level(found[pin], (cycle + 0.5) * per) == levels[pin][cycle] * vdd
+            assert level(found[pin], (cycle - 0.5) * per + thold + 0.01e-9) == pytest.approx(
+                vdd * (levels[pin][cycle] + levels[pin][max(cycle - 1, 0)]) / 2, abs=0.05)
+    assert levels["D0"] == [1, 0, 0, 0, 0, 0]
+    assert levels["A1"] == [0, 1, 0, 0, 1, 1]
+    assert levels["WE"] == [1, 1, 0, 0, 0, 0]
+
+
+def test_pwl_quiet_pin_has_no_breakpoints():
+    cycles = [("w", 1, 0x0001), ("r", 1), ("n",), ("r", 1), ("n",)]
+    found = sources(pattern.pwl_text(cycles, "quiet"))
+    assert len(found["D15"][0]) == 1
+    assert len(found["A0"][0]) == 1
+    assert len(found["WE"][0]) == 3
+
+
+def test_read_expect_round_trip(tmp_path):
+    path = tmp_path / "rw.expect"
+    path.write_text(pattern.expect_text(pattern.macro_rw(), "macro_rw"))
+    reads, header = pattern.read_expect(path)
+    assert reads == pattern.expected_reads(pattern.macro_rw())
+    assert header["cycles"] == [66]
+    assert path.read_text().startswith("# measure/pattern.py macro_rw\n")
+
+
+@pytest.mark.parametrize("text", ["# measure/pattern.py x\n", "3 1 0xZZZZ\n", "3 1\n", "3 16 0x0001\n", "4 1 0x1\n3 2 0x2\n"])
+def test_read_expect_garbled_fails(tmp_path, text):
+    path = tmp_path / "bad.expect"
+    path.write_text(text)
+    with pytest.raises(pattern.PatternError):
+        pattern.read_expect(path)
+
+
+def test_read_expect_missing_fails(tmp_path):
+    with pytest.raises(pattern.PatternError):
+        pattern.read_expect(tmp_path / "none.expect")
+
+
+def test_command_line(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "measure" / "pattern.py"), "macro_idd", "--out-dir", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "cycles = 11" in done.stdout
+    assert (tmp_path / "macro_idd.pwl").read_text().startswith("* macro_idd stimulus")
+    assert ".param cycles=11\n" in (tmp_path / "macro_idd.pwl").read_text()
+    done = subprocess.run([sys.executable, str(ROOT / "measure" / "pattern.py"), "macro_none", "--out-dir", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0

@@ -1,0 +1,34 @@
+# Design notes
+
+Each entry is a failure met while designing the macro, with its cause and the fix. Figures name the run
+that gave them; runs marked "sizing sweep" were plain ngspice decks outside the sign-off, at the nominal
+model with 40 fixed-seed mismatch draws, and are superseded by the sign-off rows in the README.
+
+## Write margin of SB from 1 to 0 was the weak direction
+
+The first cut (PG_w 0.20/0.13, PU_w 0.15/0.20, PU_rw 0.15/0.50) flipped when writing S from 0 to 1 at a
+wordline of 0.695 V at sf, -40 C, 0.85 V (sizing sweep, nominal model): a mean margin of about 155 mV
+against a spread near 24 mV, so mean minus four sigma was about 64 mV, close to the 50 mV limit. Writing
+S from 1 to 0, the case design-review finding 4 warned about, had 260 mV.
+
+The cause is the read-side inverter. PD_rw is wide and PU_rw is long, so its trip point sits near Vtn,
+and SB has to be pulled almost to ground through PG_w against PU_w before S can rise. The fix widens
+PG_w to 0.30 um and lengthens PU_w to 0.25 um, and shortens PU_rw to 0.40 um to lift that trip point a
+little. The 200-sample sign-off rows now give a worst mean minus four sigma of 114 mV (sf, -40 C).
+
+## Long NMOS devices leak more in this kit
+
+With PD_rw 0.52/0.13 and PG_rw 0.30/0.18, the array leaked 1.97 nA a bit on average at ff, 1.32 V,
+85 C (sizing sweep, one cell in each state), too close to the 2 nA limit. A single-device sweep at the
+same corner showed the cause: the sg13_lv NMOS off-current rises with gate length (1.7 nA/um at 0.13 um,
+4.1 nA/um at 0.18 um, 13 nA/um at 0.40 um), the reverse short-channel effect of its halo implants, while
+the PMOS off-current falls with length as usual. A long pass gate therefore costs leakage here instead of
+saving it. The fix narrows PD_rw to 0.45 um and brings PG_rw to 0.26/0.16, which keeps its W/L near 1.6
+for the write and the read lobe. The array now leaks 1.68 nA a bit (array_leakage, ff, 1.32 V, 85 C,
+schematic). This misses the 0.8 nA design budget but meets the 2 nA limit.
+
+## Mismatch draws in hand-run decks
+
+A hand-run margin deck that set `rndseed` drew new mismatch at every `reset`, so the butterfly's two
+curves and the two write sweeps came from different devices. The deck now relies on `.option seed`,
+which the sign-off sets and which keeps a sample's draw across `alterparam` and `reset`.
