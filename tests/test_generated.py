@@ -1,0 +1,46 @@
+# Committed generated files against their generators
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "cells"))
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "measure"))
+
+import cellstate  # noqa: E402
+import gen_netlists  # noqa: E402
+import gen_stimulus  # noqa: E402
+import pattern  # noqa: E402
+
+
+def test_netlists_match_generator():
+    assert (ROOT / "cells" / "array.spice").read_text() == gen_netlists.array()
+    assert (ROOT / "cells" / "sram16x16.spice").read_text() == gen_netlists.top()
+
+
+@pytest.mark.parametrize("name", sorted(gen_stimulus.STARTS))
+def test_stimulus_matches_generator(tmp_path, name):
+    gen_stimulus.write(name, tmp_path)
+    for suffix in ("pwl", "expect", "ic"):
+        committed = (ROOT / "benches" / f"{name}.{suffix}").read_text()
+        assert committed == (tmp_path / f"{name}.{suffix}").read_text(), f"{name}.{suffix} is stale"
+
+
+def test_array_wire_estimates():
+    text = gen_netlists.array()
+    assert "CWLRW15 WLRW15 VSS 8.32f" in text
+    assert "CBLW0 BLW0 VSS 7.04f" in text
+    assert text.count(" hdcell\n") == 256
+
+
+def test_start_state_polarity():
+    lines = cellstate.ic_lines("x", [0x0001] + [0] * 15)
+    assert "v(x.xc0_0.s)=0 v(x.xc0_0.sb)={vdd}" in lines[0]
+    assert "v(x.xc0_1.s)={vdd} v(x.xc0_1.sb)=0" in lines[0]
+    with pytest.raises(ValueError):
+        cellstate.ic_lines("x", [0x10000] + [0] * 15)
+    with pytest.raises(ValueError):
+        cellstate.ic_lines("x", [0] * 15)
