@@ -14,6 +14,8 @@ rw:
 # regenerate the typed-out netlists, stimulus and start states
 netlists:
 	$(PYTHON) cells/gen_netlists.py
+	$(PYTHON) cells/gen_rowdec.py > cells/rowdec.spice
+	$(PYTHON) cells/gen_ctrl.py > cells/ctrl.spice
 	$(PYTHON) benches/gen_stimulus.py
 
 test: unit signoff pending

@@ -20,11 +20,13 @@ macro_idd
 .tran 1n {(cycles+0.5)*per} 0 {per/20} uic
 
 * mean macro supply current over the steady cycles
-.meas tran idd_mean avg i(VDD) from={steady_from*per} to={steady_to*per}
+.csparam idd_from={steady_from*per}
+.csparam idd_to={steady_to*per}
 
 .control
 save i(VDD)
 run
+meas tran idd_mean avg i(VDD) from=$&idd_from to=$&idd_to
 let idd = -idd_mean*1e6
 echo "idd_ua = $&idd"
 .endc

@@ -1,8 +1,8 @@
 * hdcell
-* S is the read side and holds the inverse of the data bit, so a stored 1 discharges BLRW.
 .subckt hdcell BLRW BLW WLRW WLW VDD VSS
 
 * read side
+* S holds the inverse of the data bit, so a stored 1 discharges BLRW.
 * wide pull-down, W/L 2.1 times PG_rw: small read bump on S
 XPDRW S SB VSS VSS sg13_lv_nmos w=0.45u l=0.13u
 * long and weak: writing S from 1 to 0 rests on PG_rw alone

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from pattern import BITS, PatternError, read_expect
-from wrdata import InputError, crossings, load, positive
+from wrdata import InputError, add_timing_arguments, check_high, crossings, load, timing_arguments
 
 COLUMNS = ["clk"] + [f"q{bit}" for bit in range(BITS)]
 
@@ -51,18 +51,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Read access time of macro_access, both Q edges.")
     parser.add_argument("waves", help="wrdata file of v(clk) at the macro pin and v(q0)..v(q15), in that order")
     parser.add_argument("expect", help="the pattern's .expect file")
-    period = parser.add_mutually_exclusive_group(required=True)
-    period.add_argument("--per", type=float, help="clock period, s")
-    period.add_argument("--fclk", type=float, help="clock frequency, Hz")
-    parser.add_argument("--vdd", type=float, required=True, help="supply, V")
+    add_timing_arguments(parser)
     args = parser.parse_args(argv)
     try:
-        per = positive(args.per if args.per is not None else 1 / positive(args.fclk, "--fclk"), "--per")
-        vdd = positive(args.vdd, "--vdd")
+        per, vdd = timing_arguments(args)
         reads, _ = read_expect(args.expect)
         waves = load(args.waves, COLUMNS)
-        if not 0.9 * vdd < waves["clk"].max() < 1.1 * vdd:
-            raise InputError(f"CLK peaks at {waves['clk'].max():.3f} V, not near vdd = {vdd} V")
+        check_high(waves["clk"], vdd, "CLK")
         found = access_times(waves, reads, per, vdd)
         rises = [entry for entry in found if entry[3]]
         falls = [entry for entry in found if not entry[3]]

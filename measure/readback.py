@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from pattern import BITS, WORDS, PatternError, read_expect
-from wrdata import InputError, crossings, load, positive
+from wrdata import InputError, add_timing_arguments, check_high, crossings, load, positive, timing_arguments
 
 COLUMNS = [f"q{bit}" for bit in range(BITS)] + ["pch_b"] + [f"wlw{row}" for row in range(WORDS)]
 SAMPLE_BEFORE_EDGE = 0.05
@@ -17,17 +17,6 @@ def sample_word(time, waves, when, vdd):
     if not time[0] <= when <= time[-1]:
         raise InputError(f"sample time {when:.4g} s lies outside the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
     return sum(int(np.interp(when, time, waves[f"q{bit}"]) > vdd / 2) << bit for bit in range(BITS))
-
-
-def settled_high(wave, vdd):
-    """The level a clock-like wave settles at when high: the median of its samples above vdd/2.
-
-    A median ignores the brief coupling spikes at its neighbours' edges, which a peak would report.
-    """
-    high = wave[wave > vdd / 2]
-    if high.size == 0:
-        raise InputError(f"the wave never rises above vdd/2 = {vdd / 2} V")
-    return float(np.median(high))
 
 
 def count_errors(waves, reads, per, vdd):
@@ -69,22 +58,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Wrong bits of macro_rw and the far-end WL_w to PCH_B gap.")
     parser.add_argument("waves", help="wrdata file of v(q0)..v(q15) v(pch_b) v(wlw0)..v(wlw15), in that order")
     parser.add_argument("expect", help="the pattern's .expect file")
-    period = parser.add_mutually_exclusive_group(required=True)
-    period.add_argument("--per", type=float, help="clock period, s")
-    period.add_argument("--fclk", type=float, help="clock frequency, Hz")
-    parser.add_argument("--vdd", type=float, required=True, help="supply, V")
+    add_timing_arguments(parser)
     parser.add_argument("--threshold", type=float, default=0.3, help="WL_w falling threshold, V")
     parser.add_argument("--list", action="store_true", help="print each wrong read to stderr")
     args = parser.parse_args(argv)
     try:
-        per = positive(args.per if args.per is not None else 1 / positive(args.fclk, "--fclk"), "--per")
-        vdd = positive(args.vdd, "--vdd")
+        per, vdd = timing_arguments(args)
         threshold = positive(args.threshold, "--threshold")
         reads, _ = read_expect(args.expect)
         waves = load(args.waves, COLUMNS)
-        high = settled_high(waves["pch_b"], vdd)
-        if not 0.9 * vdd < high < 1.1 * vdd:
-            raise InputError(f"PCH_B settles high at {high:.3f} V, not near vdd = {vdd} V")
+        check_high(waves["pch_b"], vdd, "PCH_B")
         print(f"readback: {len(reads)} reads, period {per * 1e9:.3f} ns, vdd {vdd} V", file=sys.stderr)
         errors, wrong = count_errors(waves, reads, per, vdd)
         gap = wordline_precharge_gap(waves, per, vdd, threshold)

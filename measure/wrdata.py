@@ -69,3 +69,35 @@ def positive(value, name):
     if not (math.isfinite(value) and value > 0):
         raise InputError(f"{name} must be positive, got {value}")
     return value
+
+
+def settled_high(wave, vdd):
+    """The level a clock-like wave settles at when high: the median of its samples above vdd/2.
+
+    A median ignores the brief coupling spikes at its neighbours' edges, which a peak would report.
+    """
+    high = wave[wave > vdd / 2]
+    if high.size == 0:
+        raise InputError(f"the wave never rises above vdd/2 = {vdd / 2} V")
+    return float(np.median(high))
+
+
+def check_high(wave, vdd, name):
+    """Fail unless the wave settles high within 10 % of vdd, so a wrong --vdd is caught."""
+    high = settled_high(wave, vdd)
+    if not 0.9 * vdd < high < 1.1 * vdd:
+        raise InputError(f"{name} settles high at {high:.3f} V, not near vdd = {vdd} V")
+
+
+def add_timing_arguments(parser):
+    """The clock period (--per or --fclk) and supply (--vdd) arguments of the macro measurements."""
+    period = parser.add_mutually_exclusive_group(required=True)
+    period.add_argument("--per", type=float, help="clock period, s")
+    period.add_argument("--fclk", type=float, help="clock frequency, Hz")
+    parser.add_argument("--vdd", type=float, required=True, help="supply, V")
+
+
+def timing_arguments(args):
+    """(period, vdd) from the parsed arguments, both checked positive."""
+    per = positive(args.per if args.per is not None else 1 / positive(args.fclk, "--fclk"), "--per")
+    return per, positive(args.vdd, "--vdd")

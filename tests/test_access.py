@@ -9,23 +9,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import access  # noqa: E402
 import pattern  # noqa: E402
+from wavefile import write_waves  # noqa: E402
 
 PER, VDD, NS = 10e-9, 1.08, 1e-9
 # CLK reaches the macro pin 0.3 ns late, with a 0.2 ns ramp
 CLOCK_DELAY = 0.3 * NS
-
-
-def write_waves(path, signals, names):
-    """A wrdata file (t v1 t v2 ...) of piecewise-linear signals given as [(time, volts), ...]."""
-    time = np.unique(np.concatenate([[point[0] for point in signals[name]] for name in names]))
-    columns = []
-    for name in names:
-        points = np.array(signals[name])
-        columns += [time, np.interp(time, points[:, 0], points[:, 1])]
-    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
 def step(points, when, old, new, ramp=0.1 * NS):

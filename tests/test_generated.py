@@ -1,5 +1,6 @@
 # Committed generated files against their generators
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +15,13 @@ import cellstate  # noqa: E402
 import gen_netlists  # noqa: E402
 import gen_stimulus  # noqa: E402
 import pattern  # noqa: E402
+
+
+@pytest.mark.parametrize("name", ["rowdec", "ctrl"])
+def test_typed_out_blocks_match_generator(name):
+    done = subprocess.run([sys.executable, str(ROOT / "cells" / f"gen_{name}.py")], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert (ROOT / "cells" / f"{name}.spice").read_text() == done.stdout
 
 
 def test_netlists_match_generator():

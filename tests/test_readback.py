@@ -9,24 +9,16 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import pattern  # noqa: E402
+from wavefile import write_waves  # noqa: E402
 import readback  # noqa: E402
 
 PER, VDD, NS = 50e-9, 0.85, 1e-9
 CYCLES = [("w", 0, 0x5555), ("w", 1, 0xAAAA), ("r", 0), ("r", 1), ("w", 1, 0x5555), ("r", 1), ("n",)]
 # Q takes a read's word late in the cycle after it, so a sample taken a half period early sees the old word
 Q_DELAY = 0.8 * PER
-
-
-def write_waves(path, signals, names):
-    """A wrdata file (t v1 t v2 ...) of piecewise-linear signals given as [(time, volts), ...]."""
-    time = np.unique(np.concatenate([[point[0] for point in signals[name]] for name in names]))
-    columns = []
-    for name in names:
-        points = np.array(signals[name])
-        columns += [time, np.interp(time, points[:, 0], points[:, 1])]
-    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
 
 
 def step(points, when, old, new, ramp=0.1 * NS):

@@ -32,3 +32,30 @@ schematic). This misses the 0.8 nA design budget but meets the 2 nA limit.
 A hand-run margin deck that set `rndseed` drew new mismatch at every `reset`, so the butterfly's two
 curves and the two write sweeps came from different devices. The deck now relies on `.option seed`,
 which the sign-off sets and which keeps a sample's draw across `alterparam` and `reset`.
+
+## Transient stops at the bench's clock driver at cold and slow corners
+
+In the first full sign-off run, eight of the twenty `macro_rw` corner runs stopped with ngspice's
+"Timestep too small", each at the clock driver of the bench: the internal node of the kit buffer
+(`xdclk.net1`) or its output `clk`, 0.3 to 2.2 us into the run, just after a falling clock edge. They are
+tt, sf and fs at -40 C and ss at 85 C (0.85 V, 20 MHz), ss and sf at 100 MHz, and ss and sf at 0.75 V.
+Every run that finished read back with no wrong bit. Trapezoidal integration failed the same way at ss,
+-40 C, 0.85 V, where Gear then ran through. The cause is not found yet. Raising the Newton iteration limit a time point (itl4 = 40) did not help:
+the ss, 100 MHz run stopped at the same time (333 ns). The sharp PWL edge into the buffer (50 ps) and
+the KLU solver remain the candidates. Until
+a bench change is shown to run through at those corners, their rows stand in `signoff/pending` as not
+measured.
+
+## The replica row read its own cells
+
+With the replica cells' BLRW tied to VDD, as first planned, every replica cell holding S = 0 was read
+for the whole high phase: about 69 uA a cell at tt, 1.2 V, 27 C, or 1.1 mA for the row (block bench of
+`ctrl` with `rowdec`). BLRW of the replica cells is now tied low, so every cell settles to S = 0 in the
+first high phase, which is also the heavier wordline load; the replica then draws under 0.25 uA late in
+the high phase at every corner checked.
+
+## Output latch and WEN are not gated by WLEN alone
+
+WEN and OLE must fall only after the far-end wordlines are down, so `ctrl` builds them as
+WE_latched AND (WLEN OR replica high) and its inverse for OLE, not as WLEN AND WE_latched, which would
+drop the write drivers together with the wordlines. PCH_B is CLK OR WEN OR OLE, so it falls last.
