@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: rw
 
 # checkerboard write and read at the typical corner
-rw:
+rw: layout
 	signoff sim signoff/sram16x16.toml macro_rw --corner tt --at fclk=100e6
 
 # regenerate the typed-out netlists, stimulus and start states
@@ -18,12 +18,12 @@ netlists:
 	$(PYTHON) cells/gen_ctrl.py > cells/ctrl.spice
 	$(PYTHON) benches/gen_stimulus.py
 
-test: unit signoff pending
+test: unit rules signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -33,5 +33,26 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# measure LU.b and the wide-metal spacing rules on the tiled array
+.PHONY: rules
+rules: layout
+	$(PYTHON) layout/check_rules.py build/layout/array.gds --top array
+
 clean:
 	rm -rf build spec
+
+.PHONY: layout layout-png
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# draw the bitcell, tap and precharge cells and tile the array: build/layout/array.gds
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
+	@test -s build/layout/array.gds || (cat build/layout.log; echo "layout: no build/layout/array.gds"; exit 1)
+	@tail -1 build/layout.log
+
+# pictures of the bitcell and the array for the datasheet: doc/img/hdcell.png, doc/img/array.png
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pictures.py

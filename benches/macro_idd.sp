@@ -10,14 +10,14 @@ macro_idd
 .include cells/sram16x16.spice
 .include sg13g2_stdcell.spice
 .param vdd=1.2 fclk=100e6
-.param per={1/fclk} tedge=50p thold=200p
+.param per={1/fclk} tedge=50p thold=500p
 .options method=gear klu
 
 .include benches/macro_pins.inc
 .include benches/macro_idd.pwl
 .include benches/macro_idd.ic
 
-.tran 1n {(cycles+0.5)*per} 0 {per/20} uic
+.tran 1n {(cycles+0.5)*per} 0 {per} uic
 
 * mean macro supply current over the steady cycles
 .csparam idd_from={steady_from*per}

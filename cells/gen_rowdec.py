@@ -59,7 +59,7 @@ for r in range(16):
             pmos(f"RW{r}P1", f"rw{r}_b", "WLEN", "VDD", 0.40),
             pmos(f"RW{r}P0", f"rw{r}_b", R, "VDD", 0.40)]
     if c:
-        out.append("* driver for 16 PG_rw gates (0.5 fF each with the channel on) and 8.3 fF of wire")
+        out.append("* driver for 16 PG_rw gates (0.5 fF each with the channel on) and 24.5 fF of extracted wire")
     out += [nmos(f"RW{r}DN", f"WLRW{r}", f"rw{r}_b", "VSS", 0.60),
             pmos(f"RW{r}DP", f"WLRW{r}", f"rw{r}_b", "VDD", 1.20)]
     if c:
@@ -72,7 +72,7 @@ for r in range(16):
             pmos(f"W{r}P1", f"w{r}_b", "WLEN", "VDD", 0.50),
             pmos(f"W{r}P0", f"w{r}_b", R, "VDD", 0.30)]
     if c:
-        out.append("* driver for 16 PG_w gates and 8.3 fF of wire; pull-down wider than the")
+        out.append("* driver for 16 PG_w gates and 24 fF of extracted wire; pull-down wider than the")
         out.append("* WL_rw driver to cover the extra stack capacitance at the gate output")
     out += [nmos(f"W{r}DN", f"WLW{r}", f"w{r}_b", "VSS", 0.70),
             pmos(f"W{r}DP", f"WLW{r}", f"w{r}_b", "VDD", 1.20)]

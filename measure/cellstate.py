@@ -19,8 +19,11 @@ def cell_voltages(bit):
     return ("0", "{vdd}") if bit else ("{vdd}", "0")
 
 
-def ic_lines(instance, words):
-    """Return .ic lines for the array at hierarchical path `instance`, one word a row."""
+def ic_lines(instance, words, flat=False):
+    """Return .ic lines for the array at hierarchical path `instance`, one word a row.
+
+    With `flat`, the cell nodes take the extracted array's names (xc0_0_s), since an extraction is flat.
+    """
     if len(words) != ROWS:
         raise ValueError(f"need {ROWS} words, got {len(words)}")
     settings = []
@@ -29,9 +32,9 @@ def ic_lines(instance, words):
             raise ValueError(f"word {word!r} of row {row} is not a {COLUMNS}-bit value")
         for column in range(COLUMNS):
             s_value, sb_value = cell_voltages((word >> column) & 1)
-            cell = f"{instance}.xc{row}_{column}"
-            settings.append(f"v({cell}.s)={s_value}")
-            settings.append(f"v({cell}.sb)={sb_value}")
+            cell = f"{instance}.xc{row}_{column}" + ("_" if flat else ".")
+            settings.append(f"v({cell}s)={s_value}")
+            settings.append(f"v({cell}sb)={sb_value}")
     return [".ic " + " ".join(settings[start:start + PER_LINE])
             for start in range(0, len(settings), PER_LINE)]
 

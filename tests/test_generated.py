@@ -37,11 +37,18 @@ def test_stimulus_matches_generator(tmp_path, name):
         assert committed == (tmp_path / f"{name}.{suffix}").read_text(), f"{name}.{suffix} is stale"
 
 
-def test_array_wire_estimates():
+def test_array_is_cells_and_precharge_only():
     text = gen_netlists.array()
-    assert "CWLRW15 WLRW15 VSS 8.32f" in text
-    assert "CBLW0 BLW0 VSS 7.04f" in text
     assert text.count(" hdcell\n") == 256
+    assert text.count(" precharge\n") == 16
+    assert "XC15_15 BLRW15 BLW15 WLRW15 WLW15 VDD VSS hdcell" in text
+    assert not [line for line in text.splitlines() if line[:1] in ("C", "R")]
+
+
+def test_start_state_flat_names_for_the_extracted_array():
+    lines = cellstate.ic_lines("xdut.xarray", [0x8000] * 16, flat=True)
+    assert "v(xdut.xarray.xc0_0_s)={vdd} v(xdut.xarray.xc0_0_sb)=0" in lines[0]
+    assert "v(xdut.xarray.xc15_15_s)=0 v(xdut.xarray.xc15_15_sb)={vdd}" in lines[-1]
 
 
 def test_start_state_polarity():
