@@ -12,7 +12,15 @@ macro_keeper
 .param vdd=1.32 fclk=100e6
 * the read of 0s holds CLK high for thigh, 0.1 us over the 15 us that the row asks at the pin
 .param per={1/fclk} tedge=50p thold=500p thigh=15.1u tstretch={thigh-per/2}
-.options method=gear klu
+* Gear, KLU and chgtol = 1e-15 C. ngspice's truncation test lets each device charge err by
+* reltol x max(|q|, chgtol); the default chgtol, 1e-14 C, is some 50 times the gate charge of a
+* minimum device here (about 2e-16 C), so the test passed a latch flip inside one 0.5 ns step and no
+* later step converged ('Timestep too small') at slow, cold corners. With 1e-15, macro_window at ss
+* and sf and macro_rw at sf (-40 C, 0.85 V) ran through where the default, trtol = 3, reltol = 1e-4 or
+* cshunt stopped; it costs 1.5 times the Newton iterations (macro_rw, tt, 1.2 V, 100 MHz: 67,754
+* against 45,192). KLU is 15 % faster than Sparse, and a maximum step of one period 8 % faster than
+* per/20 (doc/design-notes.md).
+.options method=gear klu chgtol=1e-15
 
 .include benches/macro_pins.inc
 .include benches/macro_keeper.pwl
@@ -27,6 +35,7 @@ save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v
 + v(xdut.blrw0) v(xdut.blrw1) v(xdut.blrw2) v(xdut.blrw3) v(xdut.blrw4) v(xdut.blrw5) v(xdut.blrw6) v(xdut.blrw7)
 + v(xdut.blrw8) v(xdut.blrw9) v(xdut.blrw10) v(xdut.blrw11) v(xdut.blrw12) v(xdut.blrw13) v(xdut.blrw14) v(xdut.blrw15)
 run
+rusage time traniter tranpoints
 wrdata macro_keeper.dat v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xdut.blrw0) v(xdut.blrw1) v(xdut.blrw2) v(xdut.blrw3) v(xdut.blrw4) v(xdut.blrw5) v(xdut.blrw6) v(xdut.blrw7)
 + v(xdut.blrw8) v(xdut.blrw9) v(xdut.blrw10) v(xdut.blrw11) v(xdut.blrw12) v(xdut.blrw13) v(xdut.blrw14) v(xdut.blrw15)

@@ -16,13 +16,14 @@ import pattern  # noqa: E402
 PARAMS = {"per": 50e-9, "tedge": 0.2e-9, "thold": 0.7e-9, "vdd": 0.85}
 
 
-def sources(text):
+def sources(text, params=None):
     """{pin: (times, volts)} of a PWL include, with the brace expressions evaluated."""
+    params = PARAMS if params is None else params
     found = {}
     for name, node, body in re.findall(r"(?m)^V(\w+) (\w+) 0 PWL\(\n((?:\+ .*\n)*?)\+ \)", text):
         assert node == "p" + name.lower()
         words = " ".join(line[2:] for line in body.splitlines()).split()
-        values = [eval(word.strip("{}"), {}, dict(PARAMS)) for word in words]
+        values = [eval(word.strip("{}"), {}, dict(params)) for word in words]
         found[name] = (np.array(values[0::2]), np.array(values[1::2]))
     return found
 
@@ -170,3 +171,70 @@ def test_command_line(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "measure" / "pattern.py"), "macro_none", "--out-dir", str(tmp_path)],
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+WINDOW = dict(PARAMS, tsetup=0.3e-9, thold=0.5e-9)
+
+
+def test_window_inputs_valid_only_between_setup_and_hold():
+    cycles = [("w", 5, 0x3CA5), ("w", 6, 0x5A3C), ("r", 5), ("r", 6), ("n",)]
+    found = sources(pattern.window_pwl_text(cycles, "window"), WINDOW)
+    per, tsetup, thold, vdd = WINDOW["per"], WINDOW["tsetup"], WINDOW["thold"], WINDOW["vdd"]
+    levels = pattern.pin_levels(cycles)
+    for cycle in range(len(cycles)):
+        edge = (cycle + 0.5) * per
+        for pin in ("WE", "A0", "A1", "D0", "D2", "D15"):
+            value = levels[pin][cycle] * vdd
+            # valid from just after edge - tsetup to just before edge + thold
+            for when in (edge - tsetup + 0.2e-9, edge, edge + thold - 0.2e-9):
+                assert level(found[pin], when) == pytest.approx(value)
+            # mid-swing at both ends of the window, and the complement just outside it
+            assert level(found[pin], edge - tsetup) == pytest.approx(vdd / 2)
+            assert level(found[pin], edge + thold) == pytest.approx(vdd / 2)
+            for when in (edge - tsetup - 0.2e-9, edge + thold + 0.2e-9):
+                assert level(found[pin], when) == pytest.approx(vdd - value)
+
+
+def test_window_returns_to_the_other_level_at_the_falling_edge():
+    # A0 is 1 in cycle 0 and 0 in cycles 1 and 2: outside window 0 it holds the complement 0, which is
+    # window 1's value, so it must return to 1 at the falling edge for window 1 to start with an edge
+    cycles = [("r", 1), ("r", 0), ("r", 0), ("n",)]
+    found = sources(pattern.window_pwl_text(cycles, "window"), WINDOW)
+    per, vdd = WINDOW["per"], WINDOW["vdd"]
+    a0 = found["A0"]
+    # cycle 0 holds 1, complement 0 after its window; cycle 1 wants 0, so A0 goes back up at the falling edge
+    assert level(a0, 0.5 * per) == pytest.approx(vdd)
+    assert level(a0, 0.75 * per) == pytest.approx(0)
+    assert level(a0, 1.0 * per) == pytest.approx(vdd / 2)
+    assert level(a0, 1.25 * per) == pytest.approx(vdd)
+    assert level(a0, 1.5 * per) == pytest.approx(0)
+    # cycle 2 wants 0 again: the same return at the next falling edge
+    assert level(a0, 2.25 * per) == pytest.approx(vdd)
+    assert level(a0, 2.5 * per) == pytest.approx(0)
+
+
+def test_stretched_cycle_moves_its_falling_edge_and_later_edges():
+    cycles = [("w", 0, 0x0001), ("r", 0), ("w", 1, 0x0000), ("r", 1)]
+    params = dict(PARAMS, tstretch=10e-9)
+    found = sources(pattern.pwl_text(cycles, "stretch", stretched=1), params)
+    per, stretch, thold, vdd = params["per"], params["tstretch"], params["thold"], params["vdd"]
+    clock = found["CLK"]
+    # cycle 0 untouched; cycle 1 rises on time and stays high tstretch longer; cycle 2 moves by tstretch
+    assert level(clock, 1.0 * per) == pytest.approx(vdd / 2)
+    assert level(clock, 1.5 * per) == pytest.approx(vdd / 2)
+    assert level(clock, 2.0 * per) == pytest.approx(vdd)
+    assert level(clock, 2.0 * per + stretch) == pytest.approx(vdd / 2)
+    assert level(clock, 2.5 * per) == pytest.approx(0)
+    assert level(clock, 2.5 * per + stretch) == pytest.approx(vdd / 2)
+    # WE changes every cycle: cycle 2's inputs launch thold after cycle 1's rising edge, which did not
+    # move, and cycle 3's thold after cycle 2's, which moved by tstretch
+    assert pattern.pin_levels(cycles)["WE"] == [1, 0, 1, 0]
+    assert level(found["WE"], 0.5 * per + thold) == pytest.approx(vdd / 2)
+    assert level(found["WE"], 1.5 * per + thold) == pytest.approx(vdd / 2)
+    assert level(found["WE"], 2.5 * per + thold) == pytest.approx(vdd)
+    assert level(found["WE"], 2.5 * per + stretch + thold) == pytest.approx(vdd / 2)
+
+
+def test_stretch_outside_the_pattern_fails():
+    with pytest.raises(pattern.PatternError):
+        pattern.pwl_text([("n",), ("n",)], "stretch", stretched=2)

@@ -59,3 +59,44 @@ the high phase at every corner checked.
 WEN and OLE must fall only after the far-end wordlines are down, so `ctrl` builds them as
 WE_latched AND (WLEN OR replica high) and its inverse for OLE, not as WLEN AND WE_latched, which would
 drop the write drivers together with the wordlines. PCH_B is CLK OR WEN OR OLE, so it falls last.
+
+## Magic's tap types drew a buried n-layer
+
+The first tap cell painted Magic's `ntap`/`ptap` well-contact types. In this kit's tech file they also
+write nBuLay, which the logic rules do not allow under a plain n-well, and the array failed DRC at every
+tap. The taps are now n+ and p+ diffusion ties (`nsd`, `psd`) with a contact, inside the n-well strip
+and in the p-substrate, which is what the standard cells use.
+
+## Taps of 0.30 um failed the diffusion rules
+
+Square 0.30 um ties, the smallest a contact fits in, failed the kit's Act.d (minimum active area) and
+pSD.k (p+ implant area) checks. The ties are now 0.45 x 0.30 um (n+) and 0.60 x 0.40 um (p+), still
+inside a tap row of the cell's pitch.
+
+## The write side's p-well was untied
+
+The first tap row had one p+ tie a column, under the read-side pull-downs. The write-side pull-downs sit
+in a p-well strip of their own, across the column's n-well strip, so their only tie was reached under
+that n-well, which a substrate tie may not count on. Each tap row now has a second p+ tie a column,
+under the write side, and both reach a Metal3 VSS strap across the row; the worst distance from any n+
+point outside a well to a tie is about 6.9 um (`make rules`, LU.b allows 20 um).
+
+## The kit's deck misses two of its own rules
+
+`layout/check_rules.py` measures LU.b and the wide-line spacing rules on the drawn array, and its
+tests build small layouts that break each rule by a known amount. Run on those, the kit's KLayout deck
+missed two cases: its wide-line spacing checks miss two wide lines side by side (each is the other's
+"wide" neighbour), and its LU.b check misses an n+ area that is only partly beyond 20 um from a tie.
+The drawn array passes both the kit's deck and the project's script; `make rules` runs the script in
+`make test`.
+
+## The wordlines carry three times their estimated wire
+
+The wordline estimate was 16 cells of 2.6 um at 0.2 fF/um, 8.3 fF. Extracted (`signoff run
+signoff/array.toml`, capacitance only), WL_rw is 24.5 fF and WL_w 23.9 fF: a row is 62.4 um long, not
+42 um, and the two wordlines run at the minimum Metal3 pitch beside each other and beside the VSS rail.
+The bitlines came out near their estimate (BL_rw 6.3 fF, BL_w 6.7 fF against 7.0 fF). The replica row in
+`ctrl` loads its wordline with the extracted figure (24.5 fF), so WEN, OLE and PCH_B still wait for the
+far end of a real wordline, and the decoder's driver comments give the extracted load. `ctrl` also
+carries the wire of its own long nets now (PCH_B, WEN, OLE and the latch clocks across the 16 columns,
+WLEN to the decoder), which the first cut left out.
