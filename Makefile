@@ -33,6 +33,13 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# the blocks' short benches and the array's and bitcell's own at the specification's crossings, two runs at
+# a time (tens of minutes; not part of test, and CI does not run it): runs in build/crossings, table in
+# doc/crossings.md
+.PHONY: crossings
+crossings: layout
+	$(PYTHON) benches/crossings.py
+
 # measure LU.b and the wide-metal spacing rules on the tiled array
 .PHONY: rules
 rules: layout

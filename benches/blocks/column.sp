@@ -66,16 +66,17 @@ XREST blrw blw wloff wloff vdd vss hdcell m=15
 VWLOFF wloff 0 0
 XWDRV d wen blrw blw vdd vss wdrv
 XSENSE blrw ole q vdd vss sense
-* bitline wire: 16 cells of 2.2 um at 0.2 fF/um, as in the array schematic
-CBLRW blrw vss 7.04f
-CBLW blw vss 7.04f
+* bitline wire: the extracted figures of one column of the drawn array (build/layout/array.gds,
+* capacitance only), BL_rw 6.36 fF and BL_w 6.65 fF
+CBLRW blrw vss 6.36f
+CBLW blw vss 6.65f
 
 * wordline load: the 15 other cells of the row, written with the target, half of each value,
-* and 16 cells of 2.6 um of wire at 0.2 fF/um
+* and the extracted wire of one row of the drawn array, WL_rw 24.5 fF and WL_w 23.9 fF
 XROW1 vss vdd wlrw wlw vdd vss hdcell m=8
 XROW0 vdd vss wlrw wlw vdd vss hdcell m=7
-CWLRW wlrw vss 8.32f
-CWLW wlw vss 8.32f
+CWLRW wlrw vss 24.5f
+CWLW wlw vss 23.9f
 
 * output load: a kit inverter input and 10 fF of wire
 XLQ ql q vddb vss sg13g2_inv_1

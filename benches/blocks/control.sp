@@ -9,10 +9,15 @@ block control
 .include cells/array.spice
 .include sg13g2_stdcell.spice
 .param vdd=0.85 fclk=20e6
-.param per={1/fclk} tedge=50p thold=200p
-* Gear and the Sparse solver, reltol 1e-4: with the default 1e-3 the transient stops
-* ('Timestep too small') at the CLK driver's inner node, as the macro benches do
-.options method=gear sparse reltol=1e-4
+* inputs change at the stated hold, 0.5 ns after the rising edge, as in the macro decks; launched 0.2 ns
+* after it, the address and data latches at ss, -40 C, 0.85 V still took the next cycle's values
+* (121 errors: wrong rows raised, wrong bits latched)
+.param per={1/fclk} tedge=50p thold=500p
+* Gear, KLU and chgtol 1e-15, as the macro decks (doc/design-notes.md). Measured on this deck at ss, -40 C,
+* 0.85 V, 20 MHz: Sparse with reltol 1e-4 was not done after 20 minutes; Sparse, KLU, and KLU with trtol 3
+* stop ('Timestep too small' at the CLK driver's inner node) at 304, 330 and 107 ns; KLU with reltol 1e-4
+* runs through in 8 minutes (10 with trtol 3 as well), KLU with chgtol 1e-15 in 6.6
+.options method=gear klu chgtol=1e-15
 
 * supplies: the blocks' own, and the bench's for drivers and loads
 VDD vdd 0 {vdd}
@@ -49,13 +54,12 @@ XCTRL clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 XDEC al0 al1 al2 al3 wlen wen wlrw0 wlrw1 wlrw2 wlrw3 wlrw4 wlrw5 wlrw6 wlrw7 wlrw8 wlrw9 wlrw10 wlrw11 wlrw12 wlrw13 wlrw14 wlrw15
 + wlw0 wlw1 wlw2 wlw3 wlw4 wlw5 wlw6 wlw7 wlw8 wlw9 wlw10 wlw11 wlw12 wlw13 wlw14 wlw15 vdd vss rowdec
 
-* control wires, at 0.2 fF/um: PCH_B, WEN and OLE 42 um across the columns, WLEN 7 fF (the lengths in ctrl's comments)
-CPCH pch_b vss 8.4f
-CWEN wen vss 8.4f
-COLE ole vss 8.4f
-CWLEN wlen vss 7f
+* the control wires (PCH_B, WLEN, WEN, OLE, the latch clocks) are ctrl's own capacitors (CWIRE*)
 
-* the array as the load of every wordline and of PCH_B (its precharge row), with its wire estimates
+* the array as the load of every wordline and of PCH_B (its precharge row): under signoff it is the
+* extracted array (build/layout/array.gds, capacitance only), with the drawn wordline and bitline wires;
+* run by hand, cells/array.spice has no wire capacitance, and control.ic's flat cell names (xarray.xc0_0_s)
+* are the extracted array's
 XARRAY blrw0 blrw1 blrw2 blrw3 blrw4 blrw5 blrw6 blrw7 blrw8 blrw9 blrw10 blrw11 blrw12 blrw13 blrw14 blrw15 blw0 blw1 blw2 blw3 blw4 blw5 blw6 blw7 blw8 blw9 blw10 blw11 blw12 blw13 blw14 blw15
 + wlrw0 wlrw1 wlrw2 wlrw3 wlrw4 wlrw5 wlrw6 wlrw7 wlrw8 wlrw9 wlrw10 wlrw11 wlrw12 wlrw13 wlrw14 wlrw15 wlw0 wlw1 wlw2 wlw3 wlw4 wlw5 wlw6 wlw7 wlw8 wlw9 wlw10 wlw11 wlw12 wlw13 wlw14 wlw15 pch_b vdd vss array
 * write drivers on WEN and DL, each DL with 7 fF of wire

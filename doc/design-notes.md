@@ -36,15 +36,42 @@ which the sign-off sets and which keeps a sample's draw across `alterparam` and 
 ## Transient stops at the bench's clock driver at cold and slow corners
 
 In the first full sign-off run, eight of the twenty `macro_rw` corner runs stopped with ngspice's
-"Timestep too small", each at the clock driver of the bench: the internal node of the kit buffer
-(`xdclk.net1`) or its output `clk`, 0.3 to 2.2 us into the run, just after a falling clock edge. They are
-tt, sf and fs at -40 C and ss at 85 C (0.85 V, 20 MHz), ss and sf at 100 MHz, and ss and sf at 0.75 V.
-Every run that finished read back with no wrong bit. Trapezoidal integration failed the same way at ss,
--40 C, 0.85 V, where Gear then ran through. The cause is not found yet. Raising the Newton iteration limit a time point (itl4 = 40) did not help:
-the ss, 100 MHz run stopped at the same time (333 ns). The sharp PWL edge into the buffer (50 ps) and
-the KLU solver remain the candidates. Until
-a bench change is shown to run through at those corners, their rows stand in `signoff/pending` as not
-measured.
+"Timestep too small", 0.3 to 2.2 us into the run, a few nanoseconds after a falling clock edge, naming
+the bench's clock buffer (`xdclk.net1`). Every run that finished read back with no wrong bit.
+
+The named node is only the first unconverged node in ngspice's order; the bench buffer is the first
+instance of every deck. A run with every node saved (`macro_window`, ss, -40 C, 0.85 V, stopping at
+207 ns) showed the cause in `ctrl`: as PCH_B fell and the input latches opened, address latch A0 flipped
+inside one accepted 0.5 ns step (its keeper node from -0.02 V to 0.65 V), which kicked the floating
+node between its two hold PMOS devices to 1.05 V, 0.2 V above VDD; from that point no step down to
+6e-20 s converged. ngspice accepts a step when each device charge's truncation error is within
+trtol x reltol x max(|q|, chgtol) / h. The default chgtol, 1e-14 C, is some 50 times the gate charge of
+a minimum device here (0.15 x 0.13 um, about 2e-16 C), so for these small nodes the charge test never
+limited the step. `chgtol = 1e-15` makes it count.
+
+Measured on that deck and corner (one run each, Gear, maximum step one period), and on `macro_rw`:
+
+| change | result |
+|---|---|
+| KLU (the decks' solver), defaults | stops at 207 ns; at sf, -40 C at 155 ns |
+| Sparse solver | stops at 154 ns |
+| maximum step per/20 | stops at 107 ns |
+| Newton limit itl4 = 100 | stops at 207 ns, the same step |
+| maxord = 1; trapezoidal integration | stops at 153 ns; stops at 257 ns |
+| cshunt = 1e-18, 1e-17, 1e-16 F | stops, runs, stops: cshunt reaches only the 1,278 netlist nodes, not the devices' 8,800 internal ones |
+| reltol = 1e-4 (KLU) | runs at ss and sf, but stops at 31 ns once the window bench's input edges moved by 0.1 ns |
+| reltol = 1e-4 (Sparse) | stops at 203 ns |
+| chgtol = 1e-13 | stops at 4 ns |
+| trtol = 3 | runs at ss; stops at sf (window 255 ns, `macro_rw` 205 ns) and `macro_rw` at ss (507 ns) |
+| chgtol = 1e-16 | runs; 3,495 accepted time points, about four times the default's |
+| chgtol = 1e-15 | runs at ss and sf (window), `macro_rw` at sf, -40 C and tt, 1.2 V; 1,678 accepted time points on this deck |
+
+`chgtol = 1e-15` costs 1.5 times the Newton iterations of the default where both run (`macro_rw`, tt,
+1.2 V, 27 C, 100 MHz: 67,754 iterations and 17,606 time points, against 45,192 and 8,338). The macro
+decks use it with Gear and KLU. Launching the inputs at the falling clock edge instead of 0.5 ns after
+the rising one, so that their edges fall in the clock's cluster of short steps, saved only 3.4 % of the
+iterations (65,469); the decks keep the launch at the stated hold, which also changes the inputs while
+a wordline is up.
 
 ## The replica row read its own cells
 
@@ -100,3 +127,14 @@ The bitlines came out near their estimate (BL_rw 6.3 fF, BL_w 6.7 fF against 7.0
 far end of a real wordline, and the decoder's driver comments give the extracted load. `ctrl` also
 carries the wire of its own long nets now (PCH_B, WEN, OLE and the latch clocks across the 16 columns,
 WLEN to the decoder), which the first cut left out.
+
+## The input latches need more than 0.2 ns of hold when slow and cold
+
+The first benches launched A, D and WE 0.2 ns after each rising edge. The control block bench (`ctrl`
+with `rowdec` and the extracted array as load, `benches/blocks/control.sp`) run that way at ss, -40 C,
+0.85 V gave 121 errors: 50 wrong wordlines, 60 wrong latched bits and 11 phase-order errors, because
+the latches took the next cycle's inputs before they closed. The macro states a hold of 0.50 ns, and
+every bench now launches its inputs at that hold; the control bench then gives 0 errors at all five
+crossings (`make crossings`, doc/crossings.md), and `macro_window` holds the inputs to the stated
+window at both ends of the range (rows setup_hold_slow and setup_hold_fast).
+
