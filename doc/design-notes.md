@@ -73,6 +73,47 @@ the rising one, so that their edges fall in the clock's cluster of short steps, 
 iterations (65,469); the decks keep the launch at the stated hold, which also changes the inputs while
 a wordline is up.
 
+### Still open: macro_rw at fs, -40 C, 0.85 V
+
+In run C (the full sign-off of commit 79dc1b0) nineteen of the twenty `macro_rw` runs at 0.85 V and
+100 MHz ran through with `chgtol = 1e-15`, but fs, -40 C, 0.85 V stopped at 952 ns. With every node
+saved, the last accepted step flipped the replica detector in `ctrl` (replica_high from 0.81 V to
+0.55 V, replica_low from 0.51 V to 0.60 V) inside one 0.23 ns step; no later step converged. Recorded
+attempts on that corner (the same deck with one change each, one run each):
+
+| change | result |
+|---|---|
+| chgtol 1e-15, KLU (the deck) | stops at 952.5 ns |
+| chgtol 1e-15, Sparse | stops at 952.5 ns, the same step: the solver is not the cause |
+| operating-point start instead of `uic`, default chgtol | stops at 256 ns (also stops the ss window deck) |
+| chgtol 1e-15 and reltol 5e-4 | runs through: 0 wrong bits, `wl_pch_gap_ns` 2.65, 93,894 iterations (1.4 times) |
+
+The last one would add 40 % to every macro run, on top of the 50 % of chgtol, and was not run at the
+other corners, so the deck keeps chgtol alone and `rw_085v` stands in `signoff/pending` for this
+corner. The 0.75 V stretch run at ss stopped the same way (2.27 us).
+
+## CI does not fit two cores
+
+Run C, the sign-off alone, took 93 minutes on 7 jobs (other runs shared the machine) and 445 CPU
+minutes. The twenty `macro_rw` runs are most of it: 21 to 27 minutes each (63,900 to 71,200 Newton
+iterations, about 20 ms an iteration for the 10,139 equations of 2,950 PSP devices), then `macro_words`
+10, the two planted faults about 32 (one rerun of rw_typical and one of rw_words), `macro_idd` 3.4, `macro_window` 2.9 each,
+`macro_access` 1.9 each, `macro_keeper` 1.1 each, and the 2,000 `cell_margins` samples about 0.2 s of
+ngspice each. Two cores therefore need at least 223 minutes, against the 120-minute limit. Levers
+measured (each on `macro_rw` at tt, 1.2 V, 27 C, 100 MHz unless named):
+
+| lever | effect | kept |
+|---|---|---|
+| KLU instead of Sparse | -15 % time (693 s against 821 s, first cut's deck) | yes |
+| maximum step one period instead of per/20 | -8 % time points (5,811 against 6,202, first cut's deck) | yes |
+| inputs launched at the falling clock edge, in its cluster of short steps | -3.4 % iterations (65,469 against 67,754) | no: the launch at the stated hold also changes inputs while a wordline is up |
+| saved vectors | 33 a run; nothing to gain | - |
+| repeated runs | rw_typical shares the tt run of rw_corners; each fault reruns one row once | - |
+| chgtol 1e-15 (needed to run through) | +50 % iterations (67,754 against 45,192) | yes |
+
+No row, corner, temperature, sample or cycle was dropped. `ci_time` stays in `signoff/pending` with
+these figures.
+
 ## The replica row read its own cells
 
 With the replica cells' BLRW tied to VDD, as first planned, every replica cell holding S = 0 was read
