@@ -96,7 +96,7 @@ table with the state of each finding.
 array with three tap rows and the precharge row (`layout/hdtap.tcl`, `layout/precharge.tcl`): the core is
 62.40 x 29.26 um = 1,826 um2 (signoff's `array.area_um2`, the drawn bounding box with the VSS bus on the left, is 1,910.9 um2, run E). The
 bitlines run vertically in Metal2, the wordlines horizontally in Metal3, VDD in Metal2 and VSS in Metal3;
-the cell file says why. Every n+ point outside a well is within 6.9 um of a substrate tie (LU.b allows
+the cell file says why. Every n+ point outside a well is within 6.3 um of a substrate tie (run D; LU.b allows
 20 um), measured by `layout/check_rules.py` (`make rules`), which also measures the wide-line spacing
 rules that the kit's deck misses in two cases (design notes).
 

@@ -147,7 +147,7 @@ The first tap row had one p+ tie a column, under the read-side pull-downs. The w
 in a p-well strip of their own, across the column's n-well strip, so their only tie was reached under
 that n-well, which a substrate tie may not count on. Each tap row now has a second p+ tie a column,
 under the write side, and both reach a Metal3 VSS strap across the row; the worst distance from any n+
-point outside a well to a tie is about 6.9 um (`make rules`, LU.b allows 20 um).
+point outside a well to a tie is 6.3 um (`make rules` in run D; LU.b allows 20 um).
 
 ## The kit's deck misses two of its own rules
 
