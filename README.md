@@ -39,8 +39,8 @@ Every figure below comes from a run named in its row:
 - **Run E**: `signoff run signoff/array.toml` of the same commit, 2026-12-24 (SIGNOFF PASS: DRC clean in
   the kit's deck, LVS match, extraction capacitance only, array_leakage met, the planted layout fault
   caught).
-- **Run D**: `.ci/run` in a fresh clone of the release commit, 8 cores (its time is given under
-  Simulation cost).
+- **Run D**: `.ci/run` in a fresh clone of commit 5ec201d (the same cells and benches), empty HOME,
+  8 cores, 2026-12-24: green in 79 min 7 s; its figures equal run C's.
 - **Crossings**: `make crossings`, 2026-12-24, table in `doc/crossings.md`.
 
 "Transistors, extracted array" is the whole macro in ngspice, every block as `sg13_lv` PSP devices, with
@@ -133,8 +133,10 @@ Newton iteration for the macro's 10,139 equations; a machine to itself is faster
 
 The two planted faults rerun `rw_typical` and `rw_words` once each. Run C took 93 minutes on 7 jobs and
 445 CPU minutes, so a 2-core machine needs at least 223 minutes: CI does not fit two cores, and
-`ci_time` stands in `signoff/pending` with the levers measured (design notes). Run D, the whole of CI on
-8 cores: see below.
+`ci_time` stands in `signoff/pending` with the levers measured (design notes). Run D, the whole of CI
+(`.ci/run` in a fresh clone of commit 5ec201d, empty HOME, 8 cores), was green in 79 min 7 s and 439 CPU
+minutes: sign-off of the array PASS, of the macro OPEN (every failing item pending), the spec rows 58.5
+min. It was not timed on two cores: at 439 CPU minutes it would need over 3.5 hours there.
 
 ## Use
 
