@@ -20,7 +20,7 @@ out += ["* clock buffer",
         pmos("CLOCKP", "clock_b", "CLK", "VDD", 1.20),
         "* wire estimates here and below at 0.2 fF/um, lengths from the drawn array (62.4 um wide,",
         "* 29.3 um tall) with the decoder beside it and the control block in the corner",
-        "CWIRECLK CLK VSS 2f", ""]
+        "* from the CLK pin to the clock buffer: 10 um", "CWIRECLK CLK VSS 2f", ""]
 
 out += ["* enables sensed at the output nodes",
         nmos("WRITEOFFN", "write_off", "WEN", "VSS", 0.30),

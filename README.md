@@ -45,7 +45,7 @@ Every figure below comes from a run named in its row:
 
 "Transistors, extracted array" is the whole macro in ngspice, every block as `sg13_lv` PSP devices, with
 the array as Magic extracts it from `build/layout/array.gds` (devices and wiring capacitance); `ctrl`,
-`rowdec`, `wdrv` and `sense` are still their hand-written netlists with stated wire loads, and the pins
+`rowdec`, `wdrv` and `sense` are still their hand-written netlists (`ctrl` with stated wire loads), and the pins
 are driven and loaded by kit standard cells. "Schematic" is a hand-written netlist alone.
 
 | row | limit | figure | from | run |
