@@ -38,7 +38,9 @@ SWEEPS = {
     # name: (bench, figure, fclk, [(process, temp, vdd), ...])
     "shmoo": ("macro_rw", "errors", 20e6,
               [("sf", temp, vdd) for temp in (-40, 27, 85) for vdd in (0.70, 0.75, 0.80, 0.85, 1.00)]),
-    "access": ("macro_access", "t_access_ns", 100e6,
+    # 20 MHz, the clock of the 0.85 V rows: at 100 MHz the 5 ns high phase is too short for a read at ss,
+    # -40 C, 0.85 V (Q does not switch), so one clock serves every supply
+    "access": ("macro_access", "t_access_ns", 20e6,
                [(process, temp, vdd)
                 for process, temp in (("ss", -40), ("ss", 85), ("sf", -40), ("tt", 27), ("fs", 85), ("ff", 85))
                 for vdd in (0.85, 1.00, 1.08, 1.20, 1.32)]),
