@@ -4,7 +4,7 @@
     python3 benches/plots.py butterfly     doc/img/butterfly.png from the cell_margins runs in build/sweeps/butterfly
     python3 benches/plots.py shmoo         doc/img/shmoo.png from doc/data/shmoo.csv (benches/sweeps.py shmoo)
     python3 benches/plots.py access        doc/img/access.png from doc/data/access.csv (benches/sweeps.py access)
-    python3 benches/plots.py margins DIR   doc/img/margins.png from the margin sweep that model_check left in DIR
+    python3 benches/plots.py margins DIR   doc/img/margins.png from the model_check runs in DIR, one folder a corner
     python3 benches/plots.py all DIR       all four
 
 Each plot names the run it was drawn from in its title or foot (folder, date, commit). A missing or garbled input
@@ -12,6 +12,7 @@ stops the script with exit status 2; no plot is drawn from part of a run.
 """
 import argparse
 import csv
+import re
 import sys
 import time
 from pathlib import Path
@@ -161,7 +162,7 @@ def access(out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots from named runs.")
     parser.add_argument("plot", choices=["butterfly", "shmoo", "access", "margins", "all"])
-    parser.add_argument("run", nargs="?", help="for margins: the model_check run folder")
+    parser.add_argument("run", nargs="?", help="for margins: the folder of model_check runs, one a corner")
     args = parser.parse_args(argv)
     IMG.mkdir(parents=True, exist_ok=True)
     plots = {"butterfly": butterfly, "shmoo": shmoo, "access": access}
@@ -181,8 +182,60 @@ def main(argv=None):
     return 0
 
 
-def margins(run, out):
-    raise InputError("the margin plot needs model_check's sweep output, not defined yet")
+MARGIN_LINE = re.compile(r"margins at ([\d.]+) V: rsnm ([-\d.]+) \+- ([\d.]+) mV, wm ([-\d.]+) \+- ([\d.]+) mV")
+FIT_NAMES = [f"{margin}_{kind}_mv_{term}" for margin in ("rsnm", "wm") for kind in ("mean", "sigma")
+             for term in ("0", "per_v")]
+
+
+def model_check_run(folder):
+    """(corner, points {vdd: (rsnm mean, sigma, wm mean, sigma)}, fit {name: value}) of one model_check run."""
+    logs = sorted(Path(folder).glob("spec/model_check/*/command.log"))
+    if len(logs) != 1:
+        raise InputError(f"{folder}: {len(logs)} model_check runs, not 1")
+    log = logs[0].read_text(errors="replace")
+    points = {float(m[0]): tuple(float(v) for v in m[1:]) for m in MARGIN_LINE.findall(log)}
+    params = {}
+    for line in (logs[0].parent / "params.txt").read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and not line.startswith("#"):
+            params[words[0]] = float(words[1])
+    vmin = re.search(r"^vmin_v = ([\d.eE+-]+)", log, re.M)
+    if vmin:
+        params["vmin_v"] = float(vmin.group(1))
+    missing = [name for name in FIT_NAMES + ["vmin_v"] if name not in params]
+    if len(points) < 3 or missing:
+        raise InputError(f"{logs[0]}: {len(points)} margin points; missing fit values {missing}")
+    return logs[0].parent.name, points, params
+
+
+def margins(runs, out):
+    """Read-side SNM and write margin, mean - 4 sigma, against supply at each corner, with the fitted lines."""
+    folders = sorted(path for path in Path(runs).iterdir() if path.is_dir()) if Path(runs).is_dir() else []
+    if not folders:
+        raise InputError(f"no model_check runs under {runs}")
+    fig, axes = plt.subplots(1, 2, figsize=(7.6, 3.6), sharey=False)
+    for index, folder in enumerate(folders):
+        corner, points, fit = model_check_run(folder)
+        vdd = np.array(sorted(points))
+        line = np.linspace(0.3, 1.32, 50)
+        for ax, (name, column, limit) in zip(axes, (("rsnm", 0, 30.0), ("wm", 2, 50.0))):
+            value = np.array([points[v][column] - 4 * points[v][column + 1] for v in vdd])
+            mean = fit[f"{name}_mean_mv_0"] + fit[f"{name}_mean_mv_per_v"] * line
+            sigma = fit[f"{name}_sigma_mv_0"] + fit[f"{name}_sigma_mv_per_v"] * line
+            ax.plot(vdd, value, "o", ms=3, color=f"C{index}",
+                    label=f"{corner}, vmin {fit['vmin_v']:.2f} V" if name == "rsnm" else None)
+            ax.plot(line[line <= 0.85], (mean - 4 * sigma)[line <= 0.85], color=f"C{index}", lw=0.8)
+    for ax, (title, limit) in zip(axes, (("read-side SNM", 30.0), ("write margin", 50.0))):
+        ax.axhline(0, color="k", lw=0.6)
+        ax.plot([0.85], [limit], "k_", ms=14, mew=2)
+        ax.annotate(f"limit {limit:g} mV at 0.85 V", (0.85, limit), (0.87, limit - 40), fontsize=7)
+        ax.set_xlabel("VDD (V)")
+        ax.set_ylabel(f"{title}, mean - 4 sigma (mV)")
+        ax.set_title(f"{title}: 30 samples a point, line fitted to 0.85 V", fontsize=8)
+    axes[0].legend(fontsize=7, title="corner (own temp.)", title_fontsize=7)
+    fig.text(0.01, 0.005, f"model_check, schematic bitcell; runs {stamp(Path(runs))}", fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out, dpi=100)
 
 
 if __name__ == "__main__":
