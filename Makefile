@@ -63,3 +63,41 @@ layout:
 # pictures of the bitcell and the array for the datasheet: doc/img/hdcell.png, doc/img/array.png
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pictures.py
+
+# the model's check at the typical corner: block runs, margin sweep, Icarus, whole-macro access (about 4 CPU min)
+.PHONY: model bist flow
+model: layout
+	signoff sim signoff/sram16x16.toml model_check --corner tt --out build/model
+
+# the March C- self-test's bench on the model and its reset test (Icarus), and its stock OpenROAD flow
+bist:
+	signoff sim signoff/sram16x16.toml bist_sim --corner tt --out build/bist/sim
+	signoff sim signoff/sram16x16.toml bist_reset --corner tt --out build/bist/reset
+
+flow:
+	signoff sim signoff/sram16x16.toml bist_flow --corner tt --out build/bist/flow
+
+# the datasheet's runs (not part of test, and CI does not run them; results recorded in doc/data, failures too):
+# shmoo, 15 macro_rw runs at sf over supply and temperature, about 19 CPU min each;
+# access-sweep, 30 macro_access runs, about 2 CPU min each; model-runs, model_check at the five corners;
+# butterfly, the bitcell's butterfly at ff, 85 C, 0.85 V, nominal and 30 mismatch samples
+.PHONY: shmoo access-sweep model-runs butterfly plots datasheet-runs
+shmoo: layout
+	$(PYTHON) benches/sweeps.py shmoo --at-once 4
+
+access-sweep: layout
+	$(PYTHON) benches/sweeps.py access --at-once 2
+
+model-runs: layout
+	$(PYTHON) benches/sweeps.py model --at-once 5
+
+butterfly:
+	rm -rf build/sweeps/butterfly
+	signoff sim signoff/sram16x16.toml cell_margins --corner ff --at vdd=0.85 --at temp=85 --samples 0 --out build/sweeps/butterfly/nominal
+	signoff sim signoff/sram16x16.toml cell_margins --corner ff --at vdd=0.85 --at temp=85 --samples 30 --out build/sweeps/butterfly/samples
+
+datasheet-runs: shmoo access-sweep model-runs butterfly
+
+# doc/img/{butterfly,shmoo,access,margins}.png from the runs above
+plots:
+	$(PYTHON) benches/plots.py all build/sweeps/model

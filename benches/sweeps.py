@@ -5,6 +5,8 @@
                                           over supply and temperature: doc/data/shmoo.csv (make shmoo)
     python3 benches/sweeps.py access      macro_access over supply at each corner's own temperature (and ss at
                                           85 C, the access row's other end): doc/data/access.csv (make access-sweep)
+    python3 benches/sweeps.py model       model_check at each corner's own supply and temperature:
+                                          doc/data/model.csv, and the margin sweeps of doc/img/margins.png
     python3 benches/sweeps.py SWEEP --table    write the CSV again from the runs already in build/sweeps/SWEEP
 
 Each point is one `signoff sim` run of the bench, nominal devices, extracted array, into
@@ -45,6 +47,9 @@ SWEEPS = {
                 for process, temp in (("ss", -40), ("ss", 85), ("sf", -40), ("tt", 27), ("fs", 85), ("ff", 85))
                 for vdd in (0.85, 1.00, 1.08, 1.20, 1.32)]),
 }
+# the model's check at each corner's own supply and temperature: its margin sweeps draw doc/img/margins.png
+SWEEPS["model"] = ("model_check", "access_error_pct", 100e6,
+                   [("tt", 27, 1.2), ("ss", -40, 1.08), ("ff", 85, 1.32), ("sf", -40, 1.08), ("fs", 85, 1.32)])
 FIELDS = ["process", "temp_c", "vdd_v", "fclk_hz", "figure", "value", "result", "cpu_min", "run", "date", "commit"]
 
 
@@ -115,7 +120,7 @@ def result(sweep, point, out):
     if figure == "errors":
         row["result"] = "pass" if value == 0 else f"fail, {value:g} wrong bits"
     else:
-        row["result"] = "measured"
+        row["result"] = "measured"  # judged by its row in signoff run, not here
     return row
 
 

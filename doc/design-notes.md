@@ -179,3 +179,24 @@ every bench now launches its inputs at that hold; the control bench then gives 0
 crossings (`make crossings`, doc/crossings.md), and `macro_window` holds the inputs to the stated
 window at both ends of the range (rows setup_hold_slow and setup_hold_fast).
 
+
+## One DC sweep of many mismatch cells flipped them all at once
+
+Failure: the model's margin sweep first put its 30 mismatch cells into one ngspice deck and swept their
+wordlines together. At ff, 1.32 V the write margin's sigma came out as 0.0 mV (against 26 mV with a cell
+a run). Cause: when the first cell flipped, ngspice's convergence restart (gmin stepping) solved every
+cell again from one point, and all the others flipped at the same wordline voltage. Fix: one cell a
+ngspice run, as `benches/cell_margins.sp` does (`model/model_check.py`). Cross-check: write margin, mean
+minus four sigma, at ss, -40 C, 0.85 V: 114 mV from the model's 30 cells against 118.5 mV from the 200
+samples of run C.
+
+## The model's supply floor comes from the cell alone
+
+The model fails a read or write below the supply where a margin fit, mean minus four sigma, reaches zero
+(`vmin_v`): 0.60 V at sf, -40 C, the highest of the five corners (write margin). The whole macro at sf,
+-40 C fails earlier: the checkerboard at 20 MHz gave 208 wrong bits at 0.75 V and 248 at 0.70 V, and
+passed at 0.80 V (`make shmoo`, doc/data/shmoo.csv), and run C's stretch row at 0.75 V, 10 MHz gave the same
+208. The cell's static margins are still positive there, so the floor at sf, cold is set by the
+periphery or by the dynamics of a read or write, not by the cell. Which block sets it is not analysed yet;
+until it is, the datasheet states the macro's floor from the shmoo and the model's from the margins, and
+the model is not to be used below 0.85 V for functional sign-off.
