@@ -123,8 +123,8 @@ def shmoo(out):
     fclk = sorted({float(row["fclk_hz"]) for row in rows})
     ax.set_title(f"Checkerboard and inverse, 16 words, {', '.join(process)}, {fclk[0] / 1e6:g} MHz, extracted array",
                  fontsize=9)
-    commits = sorted({row["commit"] for row in rows})
-    fig.text(0.01, 0.005, f"macro_rw, doc/data/shmoo.csv, runs in build/sweeps/shmoo at {', '.join(commits)}",
+    commits = sorted({row["commit"] for row in rows if row["commit"]})
+    fig.text(0.01, 0.005, f"macro_rw, doc/data/shmoo.csv, runs in build/sweeps/shmoo, commits {', '.join(commits)}",
              fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out, dpi=100)
@@ -152,8 +152,8 @@ def access(out):
     ax.set_ylim(0, 4.5)
     ax.legend(fontsize=7, ncol=2)
     ax.set_title("Read access, CLK 50 % to the last Q crossing, extracted array", fontsize=9)
-    commits = sorted({row["commit"] for row in rows})
-    fig.text(0.01, 0.005, f"macro_access, doc/data/access.csv, runs in build/sweeps/access at {', '.join(commits)}",
+    commits = sorted({row["commit"] for row in rows if row["commit"]})
+    fig.text(0.01, 0.005, f"macro_access, doc/data/access.csv, runs in build/sweeps/access, commits {', '.join(commits)}",
              fontsize=6)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(out, dpi=100)

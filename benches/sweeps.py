@@ -40,8 +40,8 @@ SWEEPS = {
     # name: (bench, figure, fclk, [(process, temp, vdd), ...])
     "shmoo": ("macro_rw", "errors", 20e6,
               [("sf", temp, vdd) for temp in (-40, 27, 85) for vdd in (0.70, 0.75, 0.80, 0.85, 1.00)]),
-    # 20 MHz, the clock of the 0.85 V rows: at 100 MHz the 5 ns high phase is too short for a read at ss,
-    # -40 C, 0.85 V (Q does not switch), so one clock serves every supply
+    # 20 MHz, the clock that the specification sets at 0.85 V: at 100 MHz a read at ss, -40 C, 0.85 V did
+    # not reach Q (Q0 did not switch; the cause was not analysed), so one clock of 20 MHz serves every supply
     "access": ("macro_access", "t_access_ns", 20e6,
                [(process, temp, vdd)
                 for process, temp in (("ss", -40), ("ss", 85), ("sf", -40), ("tt", 27), ("fs", 85), ("ff", 85))
@@ -70,7 +70,7 @@ def simulate(sweep, point, out):
     process, temp, vdd = point
     words = ["signoff", "sim", CONFIG, bench, "--corner", process, "--at", f"vdd={vdd:g}",
              "--at", f"temp={temp:g}", "--at", f"fclk={fclk:.0f}", "--samples", "0", "-j", "1", "--out", str(out)]
-    started = time.time()
+    started, checked_out = time.time(), commit()
     child = subprocess.Popen(words, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output = child.stdout.read()
     child.stdout.close()
@@ -82,7 +82,7 @@ def simulate(sweep, point, out):
         "# one run of benches/sweeps.py\n"
         f"command = {' '.join(words)}\nexit = {os.waitstatus_to_exitcode(status)}\n"
         f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}\nwall_s = {time.time() - started:.1f}\n"
-        f"commit = {commit()}\n")
+        f"commit = {checked_out}\n")
     print(f"sweeps: {out.name}: exit {os.waitstatus_to_exitcode(status)}, "
           f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU min", file=sys.stderr, flush=True)
 
@@ -101,7 +101,9 @@ def result(sweep, point, out):
     facts = read_values(text)
     row["commit"] = re.search(r"^commit = (\S+)", text, re.M).group(1) if "commit =" in text else "unknown"
     row["cpu_min"] = f"{facts.get('cpu_s', math.nan) / 60:.1f}"
-    logs = sorted((ROOT / out / "spec" / bench).glob("*/run.log"))
+    # a deck's log is run.log; a command bench's is command.log
+    logs = sorted((ROOT / out / "spec" / bench).glob("*/run.log")) or \
+        sorted((ROOT / out / "spec" / bench).glob("*/command.log"))
     if len(logs) != 1:
         row["result"] = f"no run log ({len(logs)} found)"
         return row

@@ -155,6 +155,11 @@ the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every 
 | `make layout-png` | redraws `doc/img/hdcell.png` and `doc/img/array.png` |
 | `make crossings` | each block's short bench at the five crossings, two runs at a time (about 20 minutes; not part of `make test`), writing `doc/crossings.md` |
 | `make netlists` | rewrites the typed-out netlists, stimulus and start states from their generators |
+| `make model` | `model_check` at the typical corner: the block runs, the margin sweep, the model in Icarus and the whole-macro access transient (about 4 CPU minutes) |
+| `make bist` | the March C- self-test's bench on the model and its reset test, in Icarus |
+| `make flow` | the self-test through the kit's stock OpenROAD flow, with its slacks at the slow and fast corners (about 1.5 minutes on two threads) |
+| `make datasheet-runs` | the datasheet's runs: `shmoo` (15 `macro_rw` runs at sf over supply and temperature, about 19 CPU minutes each), `access-sweep` (30 `macro_access` runs), `model-runs` (`model_check` at the five corners) and `butterfly`; results in `doc/data/`, failures too |
+| `make plots` | draws `doc/img/{butterfly,shmoo,access,margins}.png` from those runs |
 
 ## Pins and cycle
 
@@ -198,4 +203,8 @@ All other macro benches launch A, D and WE at the stated hold, 0.50 ns after eac
 | `measure/` | stimulus patterns, start states, read-back error count, access time, setup and hold window, keeper droop, control-block check, bitcell margins |
 | `tests/` | pytest of `measure/`, the layout rule script, the crossings table and the generated files; `faults/` holds the planted faults |
 | `signoff/` | the configurations (`sram16x16.toml`, `array.toml`), the locked limits and `pending` |
-| `doc/` | design notes, the design review table, the crossings table and the layout pictures |
+| `model/` | the real-number model `sram16x16_model.sv`, its check `model_check.py` with the decks it fills in (`decks/`), its Icarus bench, and `params_tt.txt` (written by `model_check` at tt) |
+| `rtl/` | the March C- self-test, `bist_marchcm.sv` |
+| `tb/` | the self-test's bench on the model with planted memory faults (`bist_sim.py`) and its reset test (`bist_reset.py`) |
+| `flow/` | the self-test's run through the kit's stock OpenROAD flow (`bist_flow.sh`, its settings, SDC and report reader) |
+| `doc/` | the datasheet, design notes, the design review table, the crossings table, the datasheet's recorded sweeps (`data/`) and the plots (`img/`) |
