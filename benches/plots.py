@@ -14,6 +14,7 @@ import argparse
 import csv
 import re
 import sys
+import textwrap
 import time
 from pathlib import Path
 
@@ -93,7 +94,7 @@ def butterfly(out):
             transform=ax.transAxes, fontsize=6)
     ax.legend(fontsize=7, loc="lower left", bbox_to_anchor=(0.42, 0.6))
     fig.text(0.01, 0.005, f"cell_margins, schematic; runs {stamp(BUTTERFLY)}", fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(out, dpi=100)
 
 
@@ -124,9 +125,9 @@ def shmoo(out):
     ax.set_title(f"Checkerboard and inverse, 16 words, {', '.join(process)}, {fclk[0] / 1e6:g} MHz, extracted array",
                  fontsize=9)
     commits = sorted({row["commit"] for row in rows if row["commit"]})
-    fig.text(0.01, 0.005, f"macro_rw, doc/data/shmoo.csv, runs in build/sweeps/shmoo, commits {', '.join(commits)}",
-             fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.01, 0.005, textwrap.fill(f"macro_rw, doc/data/shmoo.csv, runs in build/sweeps/shmoo, "
+                                        f"commits {', '.join(commits)}", 110), fontsize=6)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(out, dpi=100)
 
 
@@ -153,9 +154,9 @@ def access(out):
     ax.legend(fontsize=7, ncol=2)
     ax.set_title("Read access, CLK 50 % to the last Q crossing, extracted array", fontsize=9)
     commits = sorted({row["commit"] for row in rows if row["commit"]})
-    fig.text(0.01, 0.005, f"macro_access, doc/data/access.csv, runs in build/sweeps/access, commits {', '.join(commits)}",
-             fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.01, 0.005, textwrap.fill(f"macro_access, doc/data/access.csv, runs in build/sweeps/access, "
+                                        f"commits {', '.join(commits)}", 110), fontsize=6)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(out, dpi=100)
 
 
@@ -234,7 +235,7 @@ def margins(runs, out):
         ax.set_title(f"{title}: 30 samples a point, line fitted to 0.85 V", fontsize=8)
     axes[0].legend(fontsize=7, title="corner (own temp.)", title_fontsize=7)
     fig.text(0.01, 0.005, f"model_check, schematic bitcell; runs {stamp(Path(runs))}", fontsize=6)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(out, dpi=100)
 
 

@@ -32,7 +32,8 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
      - high
      - The model's check runs its own whole-macro access transient at its corner
      - row ``model_access``
-     - open: the model is not built yet
+     - met in CI's run F at all five corners (error 2.1 to 3.0 %, see README); the planted fault
+       ``wdrv_enable_phase`` moves the energy a cycle and is caught by ``idd_100mhz``
    * - Writing S from 1 to 0 at sf, -40 C, 0.85 V rests on PG_rw alone against PU_rw
      - high
      - PU_rw long and weak; PG_rw long but with W/L near 1.6; a DC sweep of this case first
@@ -85,4 +86,5 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
      - medium
      - The model fits its margins from a short fixed-seed run at its own corner
      - row ``model_access`` and the model's own check
-     - open: the model is not built yet
+     - done: ``model_check`` sweeps 30 fixed-seed cells at seven supplies at its corner and fits the
+       lines it writes into the model's parameters (``make model-runs``, doc/img/margins.png)

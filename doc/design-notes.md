@@ -197,6 +197,14 @@ The model fails a read or write below the supply where a margin fit, mean minus 
 -40 C fails earlier: the checkerboard at 20 MHz gave 208 wrong bits at 0.75 V and 248 at 0.70 V, and
 passed at 0.80 V (`make shmoo`, doc/data/shmoo.csv), and run C's stretch row at 0.75 V, 10 MHz gave the same
 208. The cell's static margins are still positive there, so the floor at sf, cold is set by the
-periphery or by the dynamics of a read or write, not by the cell. Which block sets it is not analysed yet;
-until it is, the datasheet states the macro's floor from the shmoo and the model's from the margins, and
-the model is not to be used below 0.85 V for functional sign-off.
+periphery, not by the cell. The failing reads point at addressing: in the 0.75 V run the reads of words 1,
+3, 7 and 15 were right, word 0 returned an odd word's data and the others returned 0x0000. The control
+block bench (`ctrl` with `rowdec` and the extracted array, `benches/blocks/control.sp`) at sf, -40 C,
+0.75 V, 20 MHz gave 48 wrong wordlines, 60 wrong latched bits and 15 phase-order errors with the inputs
+changing at the stated 0.50 ns hold (build/analysis/control_sf_m40_0v75, 2026-12-24), and 0 errors with the
+inputs held 1.0 ns (the same deck with thold = 1000p in a scratch copy). So at 0.75 V, sf, cold the input
+latches close later than 0.50 ns after the pin's edge, as they did at 0.85 V with 0.2 ns (below): the
+floor is the latches' hold. The fix is a design change not made yet (close the latches from an earlier
+tap of the clock buffer, or delay A, D and WE into them and restate the setup); until then the
+datasheet states the macro's floor from the map and the model's from the margins, and the model is not a
+functional sign-off below 0.85 V.
