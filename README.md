@@ -32,6 +32,8 @@ are sized apart.
 
 ## Results
 
+The datasheet for users of the macro, its model and its self-test is `doc/datasheet.md`.
+
 Every figure below comes from a run named in its row:
 
 - **Run C**: `signoff run -j 7 signoff/sram16x16.toml` of commit 79dc1b0, whose cells, benches and
@@ -41,7 +43,12 @@ Every figure below comes from a run named in its row:
   caught).
 - **Run D**: `.ci/run` in a fresh clone of commit 5ec201d (the same cells and benches), empty HOME,
   8 cores, 2026-12-24: green in 79 min 7 s; its figures equal run C's.
+- **Run F**: `.ci/run` in a fresh clone of commit 94620b7 (the same cells and decks, with the model,
+  the self-test and its flow), empty HOME, 8 cores, 2026-12-24: green in 87 min 0 s and 469 CPU minutes (the first 35 minutes beside four datasheet runs): sign-off of the array PASS, of the macro OPEN with every failing item pending; spec rows 66 min, the four planted faults 20 min, all caught. Every figure that run C
+  also has is equal in run F; the model, self-test and flow rows are run F's.
 - **Crossings**: `make crossings`, 2026-12-24, table in `doc/crossings.md`.
+- **Sweeps**: `make datasheet-runs`, 2026-12-24, recorded in `doc/data/` and drawn in the datasheet
+  (`doc/datasheet.md`).
 
 "Transistors, extracted array" is the whole macro in ngspice, every block as `sg13_lv` PSP devices, with
 the array as Magic extracts it from `build/layout/array.gds` (devices and wiring capacitance); `ctrl`,
@@ -66,8 +73,12 @@ are driven and loaded by kit standard cells. "Schematic" is a hand-written netli
 | setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 0.30 / 0.50 ns | 0.292 / 0.480 ns (met) | transistors, extracted array | C |
 | setup_pins_fast / hold_pins_fast | 0.30 / 0.50 ns | 0.287 / 0.475 ns (met) | transistors, extracted array | C |
 | keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.7 mV (ff) and 1.5 mV (fs) | transistors, extracted array | C |
-| model_access | 15 % | model not built (open) | model | - |
-| bist_bench, bist_reset, flow_* | 0 / 0 ns | self-test not built (open) | logic | - |
+| model_access: model read access against a whole-macro transient at the same corner | 15 % | 2.96 % tt, 2.75 % ss, 2.06 % ff, 2.31 % sf, 2.27 % fs (met) | model, against transistors with the extracted array | F |
+| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | F |
+| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | F |
+| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | F |
+| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | F |
+| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | F |
 
 The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run that finished: the
 least gap is 0.79 ns (ff, 1.32 V, 100 MHz) and 1.85 ns at 0.85 V (`wl_pch_gap_ns`, run C). The
@@ -130,13 +141,15 @@ Newton iteration for the macro's 10,139 equations; a machine to itself is faster
 | `macro_window` (7 cycles) | | 174 (-40 C, 0.85 V) | 163 (85 C, 1.32 V) | | |
 | `macro_keeper`, 1.32 V, 85 C (3 cycles, one 15 us high phase) | | | 63 | | 67 |
 | `cell_margins`, one sample (2,000 in all) | about 0.2 | | | | |
+| `model_check`, own supply and temperature (its ngspice and Icarus processes, run F) | 217 | 229 | 219 | 223 | 236 |
+| `bist_sim`, `bist_reset` (Icarus) and `bist_flow` (OpenROAD, two threads, about 80 s wall) | seconds; the flow 79 s on two threads, so at most 2.6 CPU min | | | | |
 
-The two planted faults rerun `rw_typical` and `rw_words` once each. Run C took 93 minutes on 7 jobs and
-445 CPU minutes, so a 2-core machine needs at least 223 minutes: CI does not fit two cores, and
-`ci_time` stands in `signoff/pending` with the levers measured (design notes). Run D, the whole of CI
-(`.ci/run` in a fresh clone of commit 5ec201d, empty HOME, 8 cores), was green in 79 min 7 s and 439 CPU
-minutes: sign-off of the array PASS, of the macro OPEN (every failing item pending), the spec rows 58.5
-min. It was not timed on two cores: at 439 CPU minutes it would need over 3.5 hours there.
+The four planted faults of the macro rerun `rw_typical`, `rw_words`, `idd_100mhz` and `bist_bench` once
+each. Run F, the whole of CI in a fresh clone on 8 cores, took 87 minutes and 469 CPU minutes, so a
+2-core machine needs at least 235 minutes: CI does not fit two cores, and `ci_time` stands in
+`signoff/pending` with the levers measured (design notes). It was not timed on two cores. (Run C, the
+sign-off alone, took 93 minutes on 7 jobs and 445 CPU minutes; run D, the whole CI before the model and
+the self-test, 79 min 7 s and 439 CPU minutes.)
 
 ## Use
 

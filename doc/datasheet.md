@@ -18,7 +18,11 @@ Every figure in this sheet names its source and its run:
 - **model**: `model/sram16x16_model.sv` with parameters that `model_check` measured at the same corner;
 - **logic**: the self-test in Icarus and through the kit's stock OpenROAD flow.
 
-RUNS
+- **Run F**: `.ci/run` (the whole of CI: unit tests, the layout rule script, `signoff run` of both
+  configurations) in a fresh clone of commit 94620b7, empty HOME, 8 cores, 2026-12-24. Its cells, decks and
+  model are those of this sheet; the later commits change documents and plots only.
+- **Sweeps**: `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-24, each
+  point one `signoff sim` run recorded in `doc/data/` with its folder and commit.
 
 ## Pins
 
@@ -79,7 +83,65 @@ its latches closed (design notes).
 
 ## Characteristics
 
-RESULTS
+Unless a row says otherwise: transistors, extracted array, run F. Limits are the specification's.
+
+**Function** — the checkerboard and its inverse written to all 16 words and read back (wrong bits):
+
+| condition | tt | ss | ff | sf | fs | limit |
+|---|---|---|---|---|---|---|
+| own supply and temperature (1.2 / 1.08 / 1.32 / 1.08 / 1.32 V), 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.85 V, 20 MHz, -40 C | 0 | 0 | 0 | 0 | no result (the transient stops at 952 ns) | 0 |
+| 0.85 V, 20 MHz, 85 C | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.75 V, 10 MHz, own temperature (stretch) | 0 | no result (stops at 2.27 us) | 0 | 208 (-40 C) | 0 | 0 |
+| 16 distinct words, 1.2 V, 27 C, 100 MHz | 0 | | | | | 0 |
+
+The one run without a result, fs at -40 C, 0.85 V, is a simulator stop (a replica-detector flip in `ctrl`
+that ngspice's time step cannot follow); the same deck with a tighter relative tolerance ran through with 0
+wrong bits (design notes). It stays open in `signoff/pending`.
+
+**Timing** — read access from CLK (50 %) to the last crossing of the slowest Q:
+
+| corner, supply, temperature | transistors, extracted | model | model error | limit |
+|---|---|---|---|---|
+| ss, 1.08 V, -40 C | 1.362 ns | 1.324 ns | 2.75 % | 4 ns (stretch 3 ns) |
+| ss, 1.08 V, 85 C | 1.362 ns | | | 4 ns (stretch 3 ns) |
+| tt, 1.20 V, 27 C | 0.834 ns | 0.810 ns | 2.96 % | model: 15 % |
+| ff, 1.32 V, 85 C | 0.588 ns | 0.576 ns | 2.06 % | model: 15 % |
+| sf, 1.08 V, -40 C | 1.069 ns | 1.044 ns | 2.31 % | model: 15 % |
+| fs, 1.32 V, 85 C | 0.728 ns | 0.711 ns | 2.27 % | model: 15 % |
+
+The model's delays (clock to wordline + bitline to the sense trip point + sense to Q, from the block runs)
+at tt are 0.427 + 0.129 + 0.254 ns; at ss 0.684 + 0.221 + 0.419 ns. Setup and hold at the pins: above.
+
+**Power**:
+
+| figure | tt | ss | ff | sf | fs | source | limit |
+|---|---|---|---|---|---|---|---|
+| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 110.8 uA | | | | | transistors, extracted | 200 uA |
+| energy a read (pJ), own supply | 1.03 | 0.81 | 1.32 | 0.83 | 1.26 | model (block runs) | |
+| energy a write (pJ), own supply | 1.08 | 0.86 | 1.39 | 0.87 | 1.33 | model (block runs) | |
+| array leakage a bit, 1.32 V, 85 C, wordlines low, bitlines precharged | | | 1.669 nA | | | extracted array | 2 nA |
+| standby power, whole macro, own supply and temperature | 21.6 nW | 2.8 nW | 1,343 nW | 5.2 nW | 287 nW | model (block runs) | |
+
+The model's energy a cycle at tt (1.06 pJ, the mean of a read and a write) is about 20 % below what the
+supply current gives (110.8 uA x 1.2 V / 100 MHz = 1.33 pJ); the difference is not yet traced, so take the
+supply current from the transistor row.
+
+**Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run F):
+
+| point | tt -40 | tt 85 | ss -40 | ss 85 | ff -40 | ff 85 | sf -40 | sf 85 | fs -40 | fs 85 | limit |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| read-side SNM (mV) | 132.8 | 106.7 | 147.9 | 132.1 | 112.0 | 78.0 | 155.9 | 131.3 | 112.1 | 82.9 | 30 |
+| write margin (mV) | 153.1 | 221.2 | 118.5 | 181.0 | 190.3 | 256.4 | 113.9 | 176.6 | 194.0 | 263.7 | 50 |
+
+The model's supply floor `vmin` (the higher supply where a fit of mean minus four sigma reaches zero) is
+0.43 V (tt), 0.54 V (ss), 0.37 V (ff), 0.60 V (sf) and 0.37 V (fs), set by the write margin except at fs.
+
+**Self-test** (logic, run F): its bench on the model reports 0 failed checks over nine cases (fault-free at
+1.2 and 0.85 V, stuck-at 0 and 1, a bit that cannot rise, coupling faults up and down, an aliased address,
+and a supply below the model's floor, each with its expected map of failing addresses); 0 unknown outputs
+after reset in Icarus; through the kit's stock OpenROAD flow at 100 MHz with a 5 % derate, 0 route
+violations, setup slack 4.817 ns (slow) and 5.523 ns (fast), hold slack 0.346 ns (slow) and 0.147 ns (fast).
 
 ## Curves
 
@@ -184,4 +246,13 @@ ahead of this block's clock tree.
 
 ## Open items
 
-OPEN
+These stand in `signoff/pending`, which CI prints, each with its reason and its best figure:
+
+- the checkerboard at fs, -40 C, 0.85 V has no result: the simulator stops (three recorded attempts);
+- the 0.75 V stretch row: 208 wrong bits at sf, -40 C (the input latches' hold, found and not yet fixed) and
+  no result at ss (the simulator stops);
+- CI's time: 469 CPU minutes in run F, so it does not fit a two-core machine within 120 minutes.
+
+Not yet traced: the model's energy a cycle, about 20 % below the transistors' supply current at tt. The
+model does not scale its delays and energies with supply; use the parameter file of the corner and supply
+at hand.
