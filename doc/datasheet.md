@@ -20,7 +20,7 @@ Every figure in this sheet names its source and its run:
 
 - **Run F**: `.ci/run` (the whole of CI: unit tests, the layout rule script, `signoff run` of both
   configurations) in a fresh clone of commit 94620b7, empty HOME, 8 cores, 2026-12-24. Its cells, decks and
-  model are those of this sheet; the later commits change documents and plots only.
+  model are those of this sheet; the later commits change documents, the plots and the pending list only.
 - **Sweeps**: `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-24, each
   point one `signoff sim` run recorded in `doc/data/` with its folder and commit.
 
@@ -41,16 +41,18 @@ the others). Each Q drives one standard-cell input and about 10 fF of wire (the 
 ## Cycle
 
 ```
-            |<-------------------- one cycle -------------------->|
-CLK    _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________/‾‾‾‾
-             ^ capture                  ^ wordlines fall; then precharge
-A,D,WE ==X===X=====valid=====X==========================X===next===X===
-          |<-->|<-->|
-          setup hold
-WL     _________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________
-Q      =======================X==== word read (held) ===================
-              |<- t_access ->|
+                   rising edge: capture               falling edge
+                   v                                  v
+CLK      __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾
+A,D,WE   xxxxxxx===valid===xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx===
+                |<>|<-->|
+            setup   hold
+PCH_B    __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
+WL_rw    ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________
+Q        ==== last word read ====X========= word read, held ================
+                   |<-t_access->|
 ```
+x: don't care. PCH_B high is the end of the precharge; it falls again once the wordlines are down.
 
 A, D and WE are captured when CLK rises. While CLK is low the bitlines are precharged and the input
 latches are transparent. When CLK rises the latches close and the addressed row's read-write wordline rises
@@ -66,9 +68,11 @@ valid t_access after the rising edge and may be sampled at the next rising edge.
 |---|---|---|---|
 | VDD | 0.85 | 1.32 | V |
 | temperature | -40 | 85 | C |
-| clock at VDD >= 1.08 V | | 100 | MHz |
-| clock at VDD >= 0.85 V | | 20 | MHz |
-| CLK high phase (a read must end in it) | t_access + 0.5 | | ns |
+| clock, VDD from 1.08 V | | 100 | MHz |
+| clock, VDD from 0.85 V | | 20 | MHz |
+
+The clocks are those at which the checkerboard rows ran (100 MHz at each corner's own supply of 1.08 to
+1.32 V, 20 MHz at 0.85 V), with a half-cycle high phase; a read's Q must settle inside the high phase.
 
 ## Setup and hold
 
@@ -103,8 +107,8 @@ wrong bits (design notes). It stays open in `signoff/pending`.
 
 | corner, supply, temperature | transistors, extracted | model | model error | limit |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C | 1.362 ns | 1.324 ns | 2.75 % | 4 ns (stretch 3 ns) |
-| ss, 1.08 V, 85 C | 1.362 ns | | | 4 ns (stretch 3 ns) |
+| ss, 1.08 V, -40 C | 1.3619 ns | 1.324 ns | 2.75 % | 4 ns (stretch 3 ns) |
+| ss, 1.08 V, 85 C | 1.3615 ns | | | 4 ns (stretch 3 ns) |
 | tt, 1.20 V, 27 C | 0.834 ns | 0.810 ns | 2.96 % | model: 15 % |
 | ff, 1.32 V, 85 C | 0.588 ns | 0.576 ns | 2.06 % | model: 15 % |
 | sf, 1.08 V, -40 C | 1.069 ns | 1.044 ns | 2.31 % | model: 15 % |
@@ -125,7 +129,9 @@ at tt are 0.427 + 0.129 + 0.254 ns; at ss 0.684 + 0.221 + 0.419 ns. Setup and ho
 
 The model's energy a cycle at tt (1.06 pJ, the mean of a read and a write) is about 20 % below what the
 supply current gives (110.8 uA x 1.2 V / 100 MHz = 1.33 pJ); the difference is not yet traced, so take the
-supply current from the transistor row.
+supply current from the transistor row. The model's array leakage a bit at ff, 1.32 V, 85 C (1.77 nA, from
+the idle tail of its own block run with a checkerboard stored) is 6 % above the array_leakage row's 1.669 nA
+(the worse of all-0 and all-1 data); that difference is not traced either.
 
 **Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run F):
 
@@ -173,9 +179,10 @@ access-sweep` (30 runs in `build/sweeps/access`, 2026-12-24; doc/data/access.csv
 
 The checkerboard and its inverse written to all 16 words and read back, at sf (the corner of the weakest
 write margin) over supply and temperature at 20 MHz: every point from 0.80 V passes, and 0.75 V passes at
-27 and 85 C. At -40 C, 0.75 V (208 wrong bits) and at 0.70 V (208 to 248) it fails: the input latches
-need more than the stated 0.50 ns of hold there (design notes), not the cell, whose margins are still
-positive. Transistors, extracted array, `make shmoo` (15 runs in `build/sweeps/shmoo`, 2026-12-24, on
+27 and 85 C. It fails at -40 C, 0.75 V (208 wrong bits) and at 0.70 V (208 to 248). At -40 C, 0.75 V the
+control block runs without error once its inputs are held 1.0 ns instead of the stated 0.50 ns (design
+notes): the input latches' hold sets that point, not the cell, whose margins are still positive there. The
+0.70 V failures are not analysed. Transistors, extracted array, `make shmoo` (15 runs in `build/sweeps/shmoo`, 2026-12-24, on
 commits 2409abc to 94620b7, across which `cells/`, the decks, their stimulus and `measure/` did not change;
 doc/data/shmoo.csv).
 
