@@ -46,6 +46,9 @@ Every figure below comes from a run named in its row:
 - **Run F**: `.ci/run` in a fresh clone of commit 94620b7 (the same cells and decks, with the model,
   the self-test and its flow), empty HOME, 8 cores, 2026-12-24: green in 87 min 0 s and 469 CPU minutes (the first 35 minutes beside four datasheet runs): sign-off of the array PASS, of the macro OPEN with every failing item pending; spec rows 66 min, the four planted faults 20 min, all caught. Every figure that run C
   also has is equal in run F; the model, self-test and flow rows are run F's.
+- **Run G**: the same `.ci/run` in a fresh clone of commit 50689fa (run F's code with the datasheet and
+  these documents), empty HOME, 8 cores, 2026-12-25: green in 82 min 21 s and 477 CPU minutes, the same
+  verdicts and faults caught. Later commits change documents only.
 - **Crossings**: `make crossings`, 2026-12-24, table in `doc/crossings.md`.
 - **Sweeps**: `make datasheet-runs`, 2026-12-24, recorded in `doc/data/` and drawn in the datasheet
   (`doc/datasheet.md`).
