@@ -3,17 +3,14 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from bist_sim import ROOT, BenchError, run  # noqa: E402  (one way to run Icarus for both benches)
+
 FIGURE = re.compile(r"^unknown_outputs = (\d+)$")
 TIMEOUT_S = 60
-
-
-class BenchError(Exception):
-    pass
 
 
 def unknown_outputs(text):
@@ -24,18 +21,6 @@ def unknown_outputs(text):
     return found[0]
 
 
-def run(command, log):
-    try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{command[0]} ran over {TIMEOUT_S} s")
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        sys.stdout.write(done.stdout + done.stderr)
-        raise BenchError(f"{command[0]} exited with {done.returncode} (log {log})")
-    return done.stdout
-
-
 def main():
     work = (ROOT / os.environ.get("SIGNOFF_DIR", "build/bist/local/reset")).resolve()
     work.mkdir(parents=True, exist_ok=True)
@@ -43,8 +28,8 @@ def main():
     # compile and run the reset bench
     image = work / "tb_bist_reset.vvp"
     print("compiling the reset bench", flush=True)
-    run(["iverilog", "-g2012", "-o", str(image), "tb/tb_bist_reset.sv", "rtl/bist_marchcm.sv"], work / "compile.log")
-    text = run(["vvp", "-n", str(image)], work / "reset.log")
+    run(["iverilog", "-g2012", "-o", str(image), "tb/tb_bist_reset.sv", "rtl/bist_marchcm.sv"], work / "compile.log", TIMEOUT_S)
+    text = run(["vvp", "-n", str(image)], work / "reset.log", TIMEOUT_S)
 
     # print the samples, then the figure once
     count = unknown_outputs(text)
