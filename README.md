@@ -48,7 +48,9 @@ Every figure below comes from a run named in its row:
   also has is equal in run F; the model, self-test and flow rows are run F's.
 - **Run G**: the same `.ci/run` in a fresh clone of commit 50689fa (run F's code with the datasheet and
   these documents), empty HOME, 8 cores, 2026-12-25: green in 82 min 21 s and 477 CPU minutes, the same
-  verdicts and faults caught. Later commits change documents only.
+  verdicts and faults caught. Of the later commits one changes code: `tb/bist_reset.py` shares
+  `tb/bist_sim.py`'s way of running Icarus (checked by the unit tests and both Icarus benches in a fresh
+  clone, not by a whole CI run); the others change documents only.
 - **Crossings**: `make crossings`, 2026-12-24, table in `doc/crossings.md`.
 - **Sweeps**: `make datasheet-runs`, 2026-12-24, recorded in `doc/data/` and drawn in the datasheet
   (`doc/datasheet.md`).
