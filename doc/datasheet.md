@@ -20,7 +20,8 @@ Every figure in this sheet names its source and its run:
 
 - **Run F**: `.ci/run` (the whole of CI: unit tests, the layout rule script, `signoff run` of both
   configurations) in a fresh clone of commit 94620b7, empty HOME, 8 cores, 2026-12-24. Its cells, decks and
-  model are those of this sheet; the later commits change documents, the plots and the pending list only.
+  model are those of this sheet; the later commits change documents, the plot script, the pending list and
+  one bench script (`tb/bist_reset.py`, which now shares `tb/bist_sim.py`'s way of running Icarus).
 - **Sweeps**: `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-24, each
   point one `signoff sim` run recorded in `doc/data/` with its folder and commit.
 
