@@ -9,7 +9,7 @@ all: rw
 
 # checkerboard write and read at the typical corner
 rw: layout
-	signoff sim signoff/sram16x16.toml macro_rw --corner tt --at fclk=100e6
+	signoff sim signoff/sram16x16.toml macro_rw --corner tt --at vdd=1.2 --at temp=27 --at fclk=100e6
 
 # regenerate the typed-out netlists, stimulus and start states
 netlists:
@@ -39,6 +39,11 @@ pending:
 .PHONY: crossings
 crossings: layout
 	$(PYTHON) benches/crossings.py
+
+# the replica detector's trip point against the pass gates' Vtn: the 30 points of row replica_trip, two at a time (seconds)
+.PHONY: trip
+trip:
+	signoff sim -j 2 signoff/sram16x16.toml detector --corner tt,ss,ff,sf,fs --at vdd=0.75,0.85,1.32 --at temp=-40,85 --out build/trip
 
 # measure LU.b and the wide-metal spacing rules on the tiled array
 .PHONY: rules
@@ -78,12 +83,17 @@ flow:
 	signoff sim signoff/sram16x16.toml bist_flow --corner tt --out build/bist/flow
 
 # the datasheet's runs (not part of test, and CI does not run them; results recorded in doc/data, failures too):
-# shmoo, 15 macro_rw runs at sf over supply and temperature, about 19 CPU min each;
+# shmoo, 18 macro_rw runs at sf over supply (0.65 to 1.00 V) and temperature, about 19 CPU min each;
+# fmax, the highest clock at 0.85 V at ss and sf, -40 C, bisected to 5 MHz: about 8 macro_rw runs, two at a time;
 # access-sweep, 30 macro_access runs, about 2 CPU min each; model-runs, model_check at the five corners;
 # butterfly, the bitcell's butterfly at ff, 85 C, 0.85 V, nominal and 30 mismatch samples
-.PHONY: shmoo access-sweep model-runs butterfly plots datasheet-runs
+.PHONY: shmoo fmax access-sweep model-runs butterfly plots datasheet-runs
 shmoo: layout
 	$(PYTHON) benches/sweeps.py shmoo --at-once 4
+
+fmax: layout
+	rm -rf build/sweeps/fmax
+	$(PYTHON) benches/sweeps.py fmax --at-once 2
 
 access-sweep: layout
 	$(PYTHON) benches/sweeps.py access --at-once 2
@@ -96,8 +106,8 @@ butterfly:
 	signoff sim signoff/sram16x16.toml cell_margins --corner ff --at vdd=0.85 --at temp=85 --samples 0 --out build/sweeps/butterfly/nominal
 	signoff sim signoff/sram16x16.toml cell_margins --corner ff --at vdd=0.85 --at temp=85 --samples 30 --out build/sweeps/butterfly/samples
 
-datasheet-runs: shmoo access-sweep model-runs butterfly
+datasheet-runs: shmoo fmax access-sweep model-runs butterfly
 
-# doc/img/{butterfly,shmoo,access,margins}.png from the runs above
+# doc/img/{butterfly,shmoo,fmax,access,margins}.png from the runs above, and the fmax table on stdout
 plots:
 	$(PYTHON) benches/plots.py all build/sweeps/model

@@ -54,13 +54,15 @@ class Bench(NamedTuple):
     test: str = ""
 
 
-# the low-supply corners at the temperature that slows them most, and the fast corner at both supply ends
+# the low-supply corners at the temperature that slows them most, the fast corner at both supply ends, and the
+# stretch supply at the corner whose input latches closed last there
 CROSSINGS = [
     Crossing("ss_m40c_0v85", "ss", -40, 0.85, 20e6),
     Crossing("ff_85c_0v85", "ff", 85, 0.85, 20e6),
     Crossing("sf_m40c_0v85", "sf", -40, 0.85, 20e6),
     Crossing("fs_85c_0v85", "fs", 85, 0.85, 20e6),
     Crossing("ff_85c_1v32", "ff", 85, 1.32, 100e6),
+    Crossing("sf_m40c_0v75", "sf", -40, 0.75, 10e6),
 ]
 
 BENCHES = {
@@ -170,7 +172,8 @@ def table(runs, crossings=CROSSINGS, benches=BENCHES):
              "extracted (capacitance only) wherever a bench holds it. A run passes when signoff sim exits 0, ngspice runs",
              "to the end with no error, the bench prints every figure and:", ""]
     lines += [f"- {name}: {bench.test}" for name, bench in benches.items()]
-    lines += ["", "The clocked benches run at 20 MHz at 0.85 V and at 100 MHz at 1.32 V. Each figure is defined where it is",
+    lines += ["", "The clocked benches run at 20 MHz at 0.85 V, 10 MHz at 0.75 V and 100 MHz at 1.32 V, with inputs changing",
+              "0.05 ns after each rising clock edge, the stated hold. Each figure is defined where it is",
               "printed (benches/blocks/column.sp, measure/control.py, the array and cell decks). CPU minutes are those of",
               "the whole signoff sim (extraction, ngspice and post script).", "",
               "| Block bench | Crossing | Result | Run |", "|---|---|---|---|"]

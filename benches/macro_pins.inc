@@ -6,28 +6,52 @@ VDDB vddb 0 {vdd}
 VSS vss 0 0
 
 * pin drivers: kit buffers fed by the pattern's PWL sources
+* Every input has the clock's driver and 10 fF of wire (50 um from its flip-flop), about the
+* CLK pin's gate load, so each pin lags its PWL edge as CLK does and the PWL times are the
+* pin times to within a few ps (macro_window measures them)
 XDCLK clk pclk vddb vss sg13g2_buf_4
-XDWE we pwe vddb vss sg13g2_buf_1
-XDA0 a0 pa0 vddb vss sg13g2_buf_1
-XDA1 a1 pa1 vddb vss sg13g2_buf_1
-XDA2 a2 pa2 vddb vss sg13g2_buf_1
-XDA3 a3 pa3 vddb vss sg13g2_buf_1
-XDD0 d0 pd0 vddb vss sg13g2_buf_1
-XDD1 d1 pd1 vddb vss sg13g2_buf_1
-XDD2 d2 pd2 vddb vss sg13g2_buf_1
-XDD3 d3 pd3 vddb vss sg13g2_buf_1
-XDD4 d4 pd4 vddb vss sg13g2_buf_1
-XDD5 d5 pd5 vddb vss sg13g2_buf_1
-XDD6 d6 pd6 vddb vss sg13g2_buf_1
-XDD7 d7 pd7 vddb vss sg13g2_buf_1
-XDD8 d8 pd8 vddb vss sg13g2_buf_1
-XDD9 d9 pd9 vddb vss sg13g2_buf_1
-XDD10 d10 pd10 vddb vss sg13g2_buf_1
-XDD11 d11 pd11 vddb vss sg13g2_buf_1
-XDD12 d12 pd12 vddb vss sg13g2_buf_1
-XDD13 d13 pd13 vddb vss sg13g2_buf_1
-XDD14 d14 pd14 vddb vss sg13g2_buf_1
-XDD15 d15 pd15 vddb vss sg13g2_buf_1
+XDWE we pwe vddb vss sg13g2_buf_4
+CWWE we vss 10f
+XDA0 a0 pa0 vddb vss sg13g2_buf_4
+CWA0 a0 vss 10f
+XDA1 a1 pa1 vddb vss sg13g2_buf_4
+CWA1 a1 vss 10f
+XDA2 a2 pa2 vddb vss sg13g2_buf_4
+CWA2 a2 vss 10f
+XDA3 a3 pa3 vddb vss sg13g2_buf_4
+CWA3 a3 vss 10f
+XDD0 d0 pd0 vddb vss sg13g2_buf_4
+CWD0 d0 vss 10f
+XDD1 d1 pd1 vddb vss sg13g2_buf_4
+CWD1 d1 vss 10f
+XDD2 d2 pd2 vddb vss sg13g2_buf_4
+CWD2 d2 vss 10f
+XDD3 d3 pd3 vddb vss sg13g2_buf_4
+CWD3 d3 vss 10f
+XDD4 d4 pd4 vddb vss sg13g2_buf_4
+CWD4 d4 vss 10f
+XDD5 d5 pd5 vddb vss sg13g2_buf_4
+CWD5 d5 vss 10f
+XDD6 d6 pd6 vddb vss sg13g2_buf_4
+CWD6 d6 vss 10f
+XDD7 d7 pd7 vddb vss sg13g2_buf_4
+CWD7 d7 vss 10f
+XDD8 d8 pd8 vddb vss sg13g2_buf_4
+CWD8 d8 vss 10f
+XDD9 d9 pd9 vddb vss sg13g2_buf_4
+CWD9 d9 vss 10f
+XDD10 d10 pd10 vddb vss sg13g2_buf_4
+CWD10 d10 vss 10f
+XDD11 d11 pd11 vddb vss sg13g2_buf_4
+CWD11 d11 vss 10f
+XDD12 d12 pd12 vddb vss sg13g2_buf_4
+CWD12 d12 vss 10f
+XDD13 d13 pd13 vddb vss sg13g2_buf_4
+CWD13 d13 vss 10f
+XDD14 d14 pd14 vddb vss sg13g2_buf_4
+CWD14 d14 vss 10f
+XDD15 d15 pd15 vddb vss sg13g2_buf_4
+CWD15 d15 vss 10f
 
 * macro
 XDUT clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

@@ -10,21 +10,23 @@ macro_window
 .include cells/sram16x16.spice
 .include sg13g2_stdcell.spice
 .param vdd=0.85 fclk=20e6
-* inputs valid only from the stated setup (0.30 ns) before each rising edge to the stated hold
-* (0.50 ns) after it, at the macro pins. The bench's clock buffer (buf_4 into the clock tree) lags
-* the input buffers (buf_1) at the pins, 95 to 100 ps at ss 0.85 V and 25 ps at ff 1.32 V (macro_window
-* runs with the PWL at 300p/500p); the PWL moves both input edges earlier by a little more than that,
-* so the window at the pins stays just inside the stated one. The pin rows check it.
-.param per={1/fclk} tedge=50p tskew={vdd < 1 ? 110p : 35p}
-.param tsetup={300p-tskew} thold={460p+tskew}
-* Gear, KLU and chgtol = 1e-15 C. ngspice's truncation test lets each device charge err by
-* reltol x max(|q|, chgtol); the default chgtol, 1e-14 C, is some 50 times the gate charge of a
-* minimum device here (about 2e-16 C), so the test passed a latch flip inside one 0.5 ns step and no
-* later step converged ('Timestep too small') at slow, cold corners. With 1e-15, macro_window at ss
-* and sf and macro_rw at sf (-40 C, 0.85 V) ran through where the default, trtol = 3, reltol = 1e-4 or
-* cshunt stopped; it costs 1.5 times the Newton iterations (macro_rw, tt, 1.2 V, 100 MHz: 67,754
-* against 45,192). KLU is 15 % faster than Sparse, and a maximum step of one period 8 % faster than
-* per/20 (doc/design-notes.md).
+* inputs valid only from the stated setup before each rising edge to the stated hold (0.05 ns) after it,
+* at the macro pins: 2.0 ns of setup from 0.85 V, 4.6 ns at 0.75 V. Each input has the clock's driver and
+* wire (macro_pins.inc), so a pin lags its PWL edge about as CLK does; rising and falling edges still
+* differ by up to 0.12 ns at 0.75 V (sf, -40 C), so the PWL window is 150 ps short of the stated setup and
+* 5 ps short of the stated hold. The pin rows check the window at the pins.
+.param per={1/fclk} tedge=50p
+.param tsetup={(vdd < 0.8 ? 4.6n : 2.0n) - 150p} thold=45p
+* Gear, KLU and chgtol = 1e-15 C. The periphery's latches and replica detector have no floating node
+* or one-step regenerative loop any more, but every tri-state and NAND stack still has a node that floats
+* and is kicked past a rail when its gate moves inside a long accepted step (a write driver's inner
+* node at 0.96 V at sf, -40 C, 0.75 V): with ngspice's default chgtol (1e-14 C, some 50 times a minimum
+* gate's charge) the charge test accepts 0.5 ns steps across such edges and no later step converges
+* ('Timestep too small'). Measured (doc/design-notes.md): the default stops the control bench at sf,
+* -40 C, 0.75 V; the default with gmin = 1e-11 stops it too, and macro_rw at fs, -40 C, 0.85 V and at
+* ss, -40 C, 0.75 V; chgtol = 5e-15 stops macro_rw at those two, and 1e-15 runs both. It costs 1.5 times
+* the default's Newton iterations (macro_rw at tt, 1.2 V, 100 MHz).
+* KLU is 15 % faster than Sparse, and a maximum step of one period 8 % faster than per/20.
 .options method=gear klu chgtol=1e-15
 
 .include benches/macro_pins.inc

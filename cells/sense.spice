@@ -16,20 +16,20 @@ XKEEP BLRW X VDD VDD sg13_lv_pmos w=0.15u l=2.00u
 XENP OLEB OLE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 XENN OLEB OLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* latch input, open while OLE is high
-XIP1 IP X VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XIP2 L OLEB IP VDD sg13_lv_pmos w=0.40u l=0.13u
-XIN2 L OLE IN VSS sg13_lv_nmos w=0.30u l=0.13u
-XIN1 IN X VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+* latch: an inverter and a transmission gate in, open while OLE is high, and a loop of two
+* inverters closed through a second transmission gate while OLE is low; no node floats
+XIP IX X VDD VDD sg13_lv_pmos w=0.40u l=0.13u
+XIN IX X VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XTP IX OLEB L VDD sg13_lv_pmos w=0.30u l=0.13u
+XTN IX OLE L VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * latch loop
 XLP LB L VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 XLN LB L VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-* feedback, on while OLE is low
-XFP1 FP LB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
-XFP2 L OLE FP VDD sg13_lv_pmos w=0.15u l=0.13u
-XFN2 L OLEB FN VSS sg13_lv_nmos w=0.15u l=0.13u
-XFN1 FN LB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XFP F LB VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XFN F LB VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XBP F OLE L VDD sg13_lv_pmos w=0.15u l=0.13u
+XBN F OLEB L VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * output buffer
 * Q = NOT L = X; sized for one kit inverter input and 10 fF of wire

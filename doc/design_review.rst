@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the
-plan, and read a second time against the specification. Each row is a case that failed on the plan as
+plan, and read a second time against the specification. Its second revision (the periphery after the
+specification stands) was reviewed the same way against the built netlists; its findings are the last four
+rows. Each row is a case that failed on the plan as
 written, with the fix, the test or run that covers it, and its state today. Rows and benches are those
 of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand in ``signoff/pending``.
 
@@ -19,7 +21,7 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
        written still has WL_w high, and its write side takes it
      - high
      - Input latches open only in the precharge phase; WEN and OLE are gated by the latched WE
-     - ``macro_rw`` with inputs launched at the stated hold (0.50 ns) after each rising edge, every corner
+     - ``macro_rw`` with inputs launched at the stated hold (0.05 ns) after each rising edge, every corner
        (rows rw_corners, rw_085v, rw_075v)
      - see the README's results table for the corners run
    * - A write of 0 with precharge starting while the far-end WL_w is still high rewrites SB
@@ -71,10 +73,11 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
    * - An address changing just before the clock edge is decoded after WLEN rises, and a self-test
        flip-flop's output can change before the latches close
      - medium
-     - Setup 0.30 ns and hold 0.50 ns stated for A, D and WE; WLEN waits for PCH_B; the long benches
-       launch their inputs at the stated hold
-     - ``macro_window`` at ss, -40 C, 0.85 V and ff, 85 C, 1.32 V: inputs valid only over the stated
-       window, complement outside it (rows setup_hold_slow, setup_hold_fast and the four pin rows)
+     - Setup and hold stated for A, D and WE (since the periphery rebuild 2.0 ns and 0.05 ns, before it
+       0.30 and 0.50 ns); WLEN waits for PCH_B; the long benches launch their inputs at the stated hold
+     - ``macro_window`` at ss, -40 C, 0.85 V, ff, 85 C, 1.32 V and sf, -40 C, 0.75 V: inputs valid only
+       over the stated window, complement outside it (rows setup_hold_slow, setup_hold_fast,
+       setup_hold_low and the six pin rows)
      - see the README's results table
    * - A read of 0 under a slow clock lets 15 leaking cells droop BL_rw to the sense trip point
      - medium
@@ -88,3 +91,36 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
      - row ``model_access`` and the model's own check
      - done: ``model_check`` sweeps 30 fixed-seed cells at seven supplies at its corner and fits the
        lines it writes into the model's parameters (``make model-runs``, doc/img/margins.png)
+   * - Default charge tolerance: an input latch that flips inside one accepted step kicks its clocked
+       keeper's floating stack node 0.2 V above VDD, and no later step converges
+     - medium
+     - Every periphery latch rebuilt as a transmission gate in and a loop of two always-driven inverters
+       closed through a second transmission gate (21 in ``ctrl``, 16 in ``sense``); the replica detector
+       without its feedback loop. The decks keep chgtol 1e-15, because tri-state and NAND stack nodes
+       still float and stop the default (design notes)
+     - every macro row at every corner in CI's run H; ``macro_window`` at ss and sf, -40 C
+     - latches and detector rebuilt; the default tolerance not reached, ``ci_time`` in
+       ``signoff/pending``
+   * - Closing the input latches from the pin clock needs 4 to 10 times the hold target at low supply
+     - high
+     - A, D and WE reach their latches through two stacked inverters whose devices are fingers of the
+       latch-clock stages' devices, so both data edges lag the close by a third to a half at every
+       corner; the setup is stated anew (2.0 ns)
+     - ``macro_window`` at three points with a 0.05 ns hold (rows setup_hold_slow, setup_hold_fast,
+       setup_hold_low and the pin rows); ``benches/blocks/control.sp`` at sf, -40 C, 0.75 V with a 50 ps
+       hold (``make crossings``); every macro bench launches its inputs 0.05 ns after the edge
+     - see the README's results table
+   * - Deep sleep has no source line to raise: the array's VSS is the cell sources, every NMOS body and
+       the tap straps at once
+     - medium
+     - A source line of the cell's pull-down sources with bodies and taps on VSS, or a PMOS header on an
+       array supply of its own
+     - LVS of the drawn array with the source rail and the tap straps on separate nets
+     - not built yet (a rule for the sleep mode)
+   * - A replica row drawn as a seventeenth array row joins the column bitlines and is written through
+       PG_rw, so every later read of a column discharges BLRW twice
+     - high
+     - The replica row at the array's far edge with its bitlines cut from the columns, BLRW strapped to
+       VSS and BLW to VDD, as in ``ctrl``'s netlist
+     - LVS of the drawn macro against ``ctrl``'s replica; ``macro_rw`` on the drawn macro
+     - not built yet (a rule for the drawn periphery)

@@ -16,9 +16,10 @@ COLUMNS = ["clk"] + INPUTS + [f"q{bit}" for bit in range(BITS)]
 def pin_window(waves, cycles, per, vdd):
     """The widest input window seen at the pins: (setup, pin, cycle) and (hold, pin, cycle).
 
-    Setup is CLK's rising crossing less the input's last crossing before it, hold the input's first crossing
-    after it less the edge, both at vdd/2 and within half a period. Every input must change on both sides of
-    every rising edge, as the windowed stimulus makes it.
+    Each input changes exactly twice within a quarter period of every rising edge, as the windowed stimulus
+    makes it: once as its window opens and once as it closes. Setup is CLK's rising crossing less the
+    first, hold the second less the edge, both at vdd/2. A window that closes before the edge at the pins,
+    as a fast driver edge against a slow clock edge can make it, gives a negative hold.
     """
     time = waves["scale"]
     rises = crossings(time, waves["clk"], vdd / 2, rising=True)
@@ -30,12 +31,15 @@ def pin_window(waves, cycles, per, vdd):
         edge = near[0]
         for pin in INPUTS:
             changes = crossings(time, waves[pin], vdd / 2)
-            before = changes[(changes < edge) & (changes > edge - per / 2)]
-            after = changes[(changes > edge) & (changes < edge + per / 2)]
-            if before.size == 0 or after.size == 0:
-                raise InputError(f"cycle {cycle}: {pin.upper()} does not change on both sides of the edge")
-            setup = max(setup, (edge - before[-1], pin, cycle))
-            hold = max(hold, (after[0] - edge, pin, cycle))
+            around = changes[np.abs(changes - edge) < 0.25 * per]
+            if around.size != 2:
+                raise InputError(f"cycle {cycle}: {pin.upper()} changes {around.size} times within a quarter period"
+                                 " of the edge, not twice")
+            opens, closes = around
+            if opens > edge:
+                raise InputError(f"cycle {cycle}: {pin.upper()} opens its window after the edge")
+            setup = max(setup, (edge - opens, pin, cycle))
+            hold = max(hold, (closes - edge, pin, cycle))
     return setup, hold
 
 

@@ -2,13 +2,18 @@
 //
 // The macro_access pattern at 100 MHz: write 0x0000 to word 0 and 0xFFFF to word 15, then read 0, 15,
 // 0 and 15. Every rising clock edge and every change of Q is printed with its time in ps, for
-// model/model_check.py. A last write and read below the model's vmin must give an unknown Q.
+// model/model_check.py. Then the macro_idd pattern, whose mean energy a cycle is printed, and a last
+// write and read below the model's vmin, which must give an unknown Q.
 `timescale 1ps/1fs
 
 module model_access_tb;
 
   localparam real PERIOD_PS = 10000.0;
   localparam real HOLD_PS = 500.0;
+  // macro_idd: cycles 2 to 9 of 11 are the steady ones
+  localparam int IDD_CYCLES = 11;
+  localparam int IDD_FROM = 2;
+  localparam int IDD_TO = 10;
 
   logic CLK = 1'b0;
   logic WE = 1'b1;
@@ -17,6 +22,7 @@ module model_access_tb;
   logic [15:0] Q;
   real VDD;
   int errors = 0;
+  real idd_start_pj, idd_stop_pj;
 
   sram16x16_model dut (.CLK(CLK), .WE(WE), .A(A), .D(D), .Q(Q), .VDD(VDD));
 
@@ -78,6 +84,16 @@ module model_access_tb;
     $display("model t_access_ns %0.6f", dut.t_access_ns);
     $display("model vmin_v %0.6f", dut.vmin_v);
     $display("model energy_pj %0.6f", dut.energy_pj);
+
+    // macro_idd: write word k with the checkerboard, read it back (D held), k = 0 to 5; the energy
+    // after cycle k's edge is read at the launch of cycle k + 1
+    $display("idd pattern");
+    for (int cycle = 0; cycle < IDD_CYCLES; cycle++) begin
+      launch(cycle % 2 == 0, 4'(cycle / 2), (cycle / 2) % 2 ? 16'hAAAA : 16'h5555);
+      if (cycle == IDD_FROM) idd_start_pj = dut.energy_pj;
+      if (cycle == IDD_TO) idd_stop_pj = dut.energy_pj;
+    end
+    $display("model e_cycle_idd_pj %0.6f", (idd_stop_pj - idd_start_pj) / (IDD_TO - IDD_FROM));
 
     // below vmin: a read must give X and raise the flag
     #1;

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import crossings  # noqa: E402
 
 SS = crossings.CROSSINGS[0]
-FAST = crossings.CROSSINGS[-1]
+FAST = next(crossing for crossing in crossings.CROSSINGS if crossing.name == "ff_85c_1v32")
 POINT = "ss_fclk_20000000.0_temp_-40.0_vdd_0.85"
 COLUMN_LOG = """Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
 write1              =  7.893189e-10 targ=  7.655071e-08 trig=  7.576139e-08

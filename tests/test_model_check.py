@@ -14,6 +14,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
 import model_check as check  # noqa: E402
+import pattern  # noqa: E402
 
 NS = 1e-9
 
@@ -201,12 +202,15 @@ def test_fit_needs_three_supplies_and_finite_values():
 # model access from the testbench output
 
 def test_model_access_from_the_testbench_case():
-    print("model access: tests/cases/model_tb_ok.log has rises 0.9 ns and falls 0.65 ns after their edges")
+    print("model access: tests/cases/model_tb_ok.log has rises 0.9 ns and falls 0.65 ns after their edges;"
+          " the idd part's Q changes are not timed")
     edges, changes, found = check.parse_testbench((CASES / "model_tb_ok.log").read_text())
     rise, fall = check.model_access(edges, changes)
     assert rise == pytest.approx(900.0)
     assert fall == pytest.approx(650.0)
     assert found["t_access_ns"] == pytest.approx(0.9)
+    assert found["e_cycle_idd_pj"] == pytest.approx(0.948047)
+    assert max(time for time, _ in changes) < 60000.0
 
 
 @pytest.mark.parametrize("order", [(700.0, 400.0), (400.0, 700.0)])
@@ -231,6 +235,7 @@ def test_garbled_testbench_output_fails(tmp_path):
     good = (CASES / "model_tb_ok.log").read_text()
     for bad in (good.replace("q 35900.000 ffff", "q 35900.0x0 ffff"),
                 good.replace("errors 0", ""),
+                good.replace("model e_cycle_idd_pj", "model e_cycle_pj"),
                 good.replace("errors 0", "errors 2"),
                 good.replace("low_supply_x 1", "low_supply_x 0"),
                 ""):
@@ -266,7 +271,7 @@ def test_fill_leaves_no_field():
 
 def test_every_deck_template_has_known_fields():
     print("decks: the committed templates use only the fields that model_check fills")
-    known = {"DIR", "ROOT", "STDCELL", "FCLK", "TIDLE", "VDD", "STEP", "CBLRW", "CBLW", "CWLRW", "CWLW"}
+    known = {"DIR", "ROOT", "STDCELL", "FCLK", "TIDLE", "TGAP", "PHASES", "VDD", "STEP", "CBLRW", "CBLW", "CWLRW", "CWLW"}
     for deck in (ROOT / "model" / "decks").glob("*.sp"):
         assert set(re.findall(r"@([A-Z_]+)@", deck.read_text())) <= known, deck.name
 
@@ -342,27 +347,220 @@ def test_command_without_signoff_fails():
 
 # the model in Icarus
 
-def run_model(tmp_path, params):
+def run_model(tmp_path, params, vdd=1.2):
     binary = tmp_path / "tb.vvp"
     sources = [ROOT / "model" / "sram16x16_model.sv", ROOT / "model" / "model_access_tb.sv"]
     assert shutil.which("iverilog"), "iverilog is needed"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True)
-    return subprocess.run(["vvp", "-n", str(binary), f"+sram_params={params}", "+vdd=1.2"], capture_output=True, text=True)
+    if not binary.exists():
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True)
+    return subprocess.run(["vvp", "-n", str(binary), f"+sram_params={params}", f"+vdd={vdd}"], capture_output=True, text=True)
 
 
 def test_model_runs_on_the_committed_parameters(tmp_path):
-    print("model: model/params_tt.txt reads, writes and reads back, and gives X below vmin")
-    done = run_model(tmp_path, ROOT / "model" / "params_tt.txt")
+    print("model: model/params_tt.txt reads, writes and reads back, and gives X below vmin, at both supplies")
+    params = check.read_params((ROOT / "model" / "params_tt.txt").read_text())
+    for vdd in params["vdd_v"]:
+        done = run_model(tmp_path, ROOT / "model" / "params_tt.txt", vdd)
+        assert done.returncode == 0, done.stdout + done.stderr
+        edges, changes, found = check.parse_testbench(done.stdout)
+        rise, fall = check.model_access(edges, changes)
+        assert found["t_access_ns"] == pytest.approx(max(rise, fall) / 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.0, 0.85])
+def test_model_follows_its_supply_laws(tmp_path, vdd):
+    print(f"model: at {vdd} V, t_access = (0.72 or 0.52) / (VDD - 0.4) and the idd energy match the laws")
+    done = run_model(tmp_path, CASES / "model_params_two_supplies.txt", vdd)
     assert done.returncode == 0, done.stdout + done.stderr
     edges, changes, found = check.parse_testbench(done.stdout)
     rise, fall = check.model_access(edges, changes)
-    assert found["t_access_ns"] == pytest.approx(max(rise, fall) / 1e3, abs=1e-3)
+    # the case's delays are k / (VDD - 0.4 V): read of 1 k = 0.72, read of 0 k = 0.52
+    assert rise / 1e3 == pytest.approx(0.72 / (vdd - 0.4), rel=1e-5)
+    assert fall / 1e3 == pytest.approx(0.52 / (vdd - 0.4), rel=1e-5)
+    params = check.read_params((CASES / "model_params_two_supplies.txt").read_text())
+    expected = check.pattern_energy(check.params_at(params, vdd), pattern.macro_idd(), pattern.idd_steady(), 10e-9)
+    assert found["e_cycle_idd_pj"] == pytest.approx(expected, rel=1e-5)
 
 
 def test_model_stops_on_a_missing_file_or_parameter(tmp_path):
-    print("model: a missing parameter file, or a missing parameter, is fatal")
+    print("model: a missing file or parameter, a per-supply line with one value, or falling supplies is fatal")
     assert run_model(tmp_path, tmp_path / "none.txt").returncode != 0
-    text = (ROOT / "model" / "params_tt.txt").read_text()
-    partial = tmp_path / "partial.txt"
-    partial.write_text("\n".join(line for line in text.splitlines() if not line.startswith("t_bl_ns")))
-    assert run_model(tmp_path, partial).returncode != 0
+    text = (CASES / "model_params_two_supplies.txt").read_text()
+    for name, bad in (("partial", "\n".join(line for line in text.splitlines() if not line.startswith("t_bl_ns"))),
+                      ("single", text.replace("t_bl_ns 0.355556 0.2", "t_bl_ns 0.2")),
+                      ("falling", text.replace("vdd_v 0.85 1.2", "vdd_v 1.2 0.85")),
+                      ("garbled", text.replace("e_q_pj 0.00200694 0.005", "e_q_pj 0.00200694 high"))):
+        path = tmp_path / f"{name}.txt"
+        path.write_text(bad)
+        assert run_model(tmp_path, path).returncode != 0, name
+
+
+# supply laws
+
+V_T = 0.4
+
+
+@pytest.mark.parametrize("supplies", [(0.85, 1.2), (1.2, 0.85)])
+def test_delay_law_through_two_points(supplies):
+    print(f"delay law: t = 0.5 / (V - 0.4) from points at {supplies} V gives it at 1.0 V, and Vt back")
+    values = tuple(0.5 / (supply - V_T) for supply in supplies)
+    assert check.delay_at(supplies, values, 1.0) == pytest.approx(0.5 / 0.6, rel=1e-12)
+    assert check.delay_at(supplies, values, supplies[0]) == pytest.approx(values[0], rel=1e-12)
+    assert check.delay_at(supplies, values, 0.6) == pytest.approx(2.5, rel=1e-12)
+    assert check.delay_threshold(supplies, values) == pytest.approx(V_T, abs=1e-12)
+    assert check.delay_at(supplies, values, 0.35) is None
+
+
+def test_delay_law_fails_on_bad_points():
+    print("delay law: a zero delay or two equal supplies fail")
+    with pytest.raises(check.CheckError):
+        check.delay_at((0.85, 1.2), (0.0, 1.0), 1.0)
+    with pytest.raises(check.CheckError):
+        check.delay_at((1.2, 1.2), (2.0, 1.0), 1.0)
+
+
+@pytest.mark.parametrize("supplies", [(0.85, 1.2), (1.2, 0.85)])
+def test_energy_law_through_two_points(supplies):
+    print(f"energy law: E = V^2 (0.3 + 0.5 V) pJ from points at {supplies} V; 0.8 pJ at 1 V")
+    values = tuple(supply ** 2 * (0.3 + 0.5 * supply) for supply in supplies)
+    assert check.energy_at(supplies, values, 1.0) == pytest.approx(0.8, rel=1e-12)
+    assert check.energy_at(supplies, values, 1.32) == pytest.approx(1.32 ** 2 * (0.3 + 0.66), rel=1e-12)
+
+
+@pytest.mark.parametrize("supplies", [(0.85, 1.2), (1.2, 0.85)])
+def test_leakage_law_through_two_points(supplies):
+    print(f"leakage law: I = 2 nA exp(V / 0.25) from points at {supplies} V; 2 e^4 nA at 1 V")
+    values = tuple(2 * np.exp(supply / 0.25) for supply in supplies)
+    assert check.leakage_at(supplies, values, 1.0) == pytest.approx(2 * np.exp(4), rel=1e-9)
+    with pytest.raises(check.CheckError):
+        check.leakage_at(supplies, (values[0], 0.0), 1.0)
+
+
+# energy bookkeeping
+
+def test_front_energies_take_off_the_launched_pins():
+    print("front energies: each window's launched pin toggles are taken off, rises and falls apart")
+    d_fall, d_rise, a_rise, a_fall, we_rise, we_fall = 16e-15, 48e-15, 4e-15, 12e-15, 1e-15, 3e-15
+    write0, write1, read1, read0 = 900e-15, 500e-15, 700e-15, 300e-15
+    windows = [write0 + d_rise + a_rise, write1 + we_fall, read1 + a_fall, read0]
+    found = check.front_energies(windows, [d_fall, d_rise, a_rise, a_fall, we_rise, we_fall])
+    assert found["write"] == pytest.approx(700e-15)
+    assert found["read"] == pytest.approx(300e-15)
+    assert found["one"] == pytest.approx(400e-15 / 16)
+    assert found["d"] == pytest.approx(2e-15)
+    assert found["a"] == pytest.approx(2e-15)
+    assert found["we"] == pytest.approx(2e-15)
+    with pytest.raises(check.CheckError):
+        check.front_energies(windows[:3], [d_fall, d_rise, a_rise, a_fall, we_rise, we_fall])
+
+
+def test_column_energies():
+    print("column energies: a write is the mean of both, a read of 1 adds its own, a Q change the mean of both")
+    cycles = [10e-15, 35e-15, 33e-15, 4e-15, 7e-15, 1e-15]
+    found = check.column_energies(cycles)
+    assert found["write"] == pytest.approx(7e-15)
+    assert found["read"] == pytest.approx(1e-15)
+    assert found["one"] == pytest.approx(32e-15)
+    assert found["q"] == pytest.approx(4e-15)
+    with pytest.raises(check.CheckError):
+        check.column_energies(cycles[:4])
+
+
+def test_idd_pattern_energy_by_hand():
+    print("idd pattern: (read + 8 ones + 16 Q changes + write) / 2 + 8 D, 7/8 A and 1 WE toggles a cycle + leakage")
+    values = {"e_read": 0.5, "e_read_one": 0.02, "e_q": 0.005, "e_write": 0.9, "e_d": 0.01, "e_a": 0.02,
+              "e_we": 0.03, "p_leak": 50e-9}
+    found = check.pattern_energy(values, pattern.macro_idd(), pattern.idd_steady(), 10e-9)
+    expected = (0.5 + 8 * 0.02 + 16 * 0.005 + 0.9) / 2 + 8 * 0.01 + 7 / 8 * 0.02 + 0.03 + 50e-9 * 10e-9 * 1e12
+    assert found == pytest.approx(expected, rel=1e-12)
+    with pytest.raises(check.CheckError):
+        check.pattern_energy(values, pattern.macro_idd(), (0, 8), 10e-9)
+    with pytest.raises(check.CheckError):
+        check.pattern_energy(values, pattern.macro_idd() + [("n",)], (2, 10), 10e-9)
+
+
+def test_phase_line():
+    print("phases: a .param line when each lies inside the half period; a missing or late phase fails")
+    phases = {name: 0.2e-9 + index * 0.1e-9 for index, name in
+              enumerate(("tpr", "twr", "ter", "tor", "twf", "tef", "tof", "tpfw", "tpfr"))}
+    line = check.phase_line(phases, 10e-9)
+    assert line.startswith(".param tpr=2e-10 twr=3e-10 ")
+    assert "tpfr=1e-09" in line
+    with pytest.raises(check.CheckError):
+        check.phase_line(phases | {"tef": 4.99e-9}, 10e-9)
+    with pytest.raises(check.CheckError):
+        check.phase_line({name: value for name, value in phases.items() if name != "tor"}, 10e-9)
+
+
+def test_supply_header():
+    print("header: the supply line is set; none or two fail")
+    header = (CASES / "model_header.spice").read_text()
+    assert ".param vdd=0.85\n" in check.supply_header(header, 0.85)
+    assert check.supply_header(header, 0.85).count(".param vdd") == 1
+    with pytest.raises(check.CheckError):
+        check.supply_header(header.replace(".param vdd", "* vdd"), 0.85)
+    with pytest.raises(check.CheckError):
+        check.supply_header(header + ".param vdd=1.0\n", 0.85)
+
+
+def test_low_supply_names():
+    print("names: the low supply's tag goes before the unit")
+    assert check.low_name("access_error_pct") == "access_error_085v_pct"
+    assert check.low_name("t_access_model_rise_ns") == "t_access_model_rise_085v_ns"
+    assert check.low_name("leak_pa_per_bit") == "leak_pa_per_bit_085v"
+
+
+def test_parameter_file_round_trip(tmp_path):
+    print("parameters: written at two supplies in either order, read back lower first; garbled files fail")
+    names = check.PER_SUPPLY
+    per_supply = {1.2: {name: 2.0 + index for index, name in enumerate(names)},
+                  0.85: {name: 1.0 + index for index, name in enumerate(names)}}
+    single = {name: -float(index) for index, name in enumerate(check.SINGLE)}
+    path = tmp_path / "params.txt"
+    check.write_params(path, [1.2, 0.85], per_supply, single, "test")
+    found = check.read_params(path.read_text())
+    assert found["vdd_v"] == (0.85, 1.2)
+    assert found["t_bl_ns"] == (2.0, 3.0)
+    assert found["wm_sigma_mv_per_v"] == (-8.0,)
+    text = path.read_text()
+    for bad in (text.replace("t_bl_ns 2 3", "t_bl_ns 2"), text.replace("t_bl_ns 2 3", "t_bl_ns 2 x"),
+                text + "t_bl_ns 2 3\n", text.replace("vdd_v 0.85 1.2", "vdd_v 1.2 0.85"),
+                "\n".join(line for line in text.splitlines() if not line.startswith("e_we_pj"))):
+        with pytest.raises(check.CheckError):
+            check.read_params(bad)
+
+
+def test_ctrl_phases_from_known_edges():
+    print("phases: PCH_B, WLEN, WEN and OLE edges placed at known delays after the clock's rise and fall")
+    period, vdd = 10 * NS, 1.2
+    time = np.linspace(0, 5 * period, 50001)
+    clock = sum(ramp(time, (cycle + 0.5) * period, 0, vdd) - ramp(time, (cycle + 1) * period, 0, vdd) for cycle in range(4))
+
+    def pulse(cycles, rise, fall):
+        return sum(ramp(time, (cycle + 0.5) * period + rise, 0, vdd) - ramp(time, (cycle + 1) * period + fall, 0, vdd)
+                   for cycle in cycles)
+
+    # PCH_B falls later after a write (cycles 0, 1) than after a read (cycles 2, 3)
+    data = {"clk": clock, "pch_b": pulse((0, 1), 0.1 * NS, 1.6 * NS) + pulse((2, 3), 0.1 * NS, 1.2 * NS),
+            "wlen": pulse(range(4), 0.2 * NS, 0.15 * NS), "wen": pulse((0, 1), 0.45 * NS, 1.4 * NS),
+            "ole": pulse((2, 3), 0.42 * NS, 1.0 * NS)}
+    found = check.ctrl_phases(time, data, period, vdd)
+    expected = {"tpr": 0.1, "twr": 0.2, "ter": 0.45, "tor": 0.42, "twf": 0.15, "tef": 1.4, "tof": 1.0,
+                "tpfw": 1.6, "tpfr": 1.2}
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value * NS, abs=2e-12), name
+    with pytest.raises(check.CheckError):
+        check.ctrl_phases(time, data | {"wen": np.zeros_like(time)}, period, vdd)
+
+
+def test_standby_currents():
+    print("standby: the mean of each supply's current over the last window; a negative one fails")
+    time = np.linspace(0, 200 * NS, 2001)
+    data = {"ivddf": np.full(time.shape, -3e-9), "ivdda": np.where(time > 100 * NS, -2e-9, -50e-9),
+            "ivddw": np.full(time.shape, -1e-12), "ivdds": np.full(time.shape, -4e-10)}
+    found = check.standby_currents(time, data, 200 * NS)
+    assert found["ivddf"] == pytest.approx(3e-9)
+    assert found["ivdda"] == pytest.approx(2e-9)
+    assert found["ivddw"] == pytest.approx(1e-12)
+    with pytest.raises(check.CheckError):
+        check.standby_currents(time, data | {"ivdda": np.full(time.shape, 1e-12)}, 200 * NS)

@@ -116,3 +116,22 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
                            str(ROOT / "benches" / "macro_window.expect"), "--per", str(PER), "--vdd", str(VDD)],
                           capture_output=True, text=True)
     assert done.returncode == 2 and "no such file" in done.stderr
+
+
+def test_window_closing_before_the_edge_gives_a_negative_hold(tmp_path):
+    code, figures = run(tmp_path, window_waves(setup=0.7, hold=-0.2))
+    assert code == 0
+    assert figures["hold_at_pins_ns"] == pytest.approx(-0.2, abs=1e-3)
+    assert figures["setup_at_pins_ns"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_extra_change_near_the_edge_fails(tmp_path):
+    signals = window_waves()
+    points = signals["d3"]
+    edge = 2.5 * PER
+    level = [value for when, value in points if when < edge - 0.01 * PER][-1]
+    glitch = [(edge + 1.0 * NS, level), (edge + 1.05 * NS, VDD - level), (edge + 1.2 * NS, VDD - level),
+              (edge + 1.25 * NS, level)]
+    signals["d3"] = sorted(points + glitch)
+    code, _ = run(tmp_path, signals)
+    assert code == 2

@@ -9,14 +9,10 @@ block control
 .include cells/array.spice
 .include sg13g2_stdcell.spice
 .param vdd=0.85 fclk=20e6
-* inputs change at the stated hold, 0.5 ns after the rising edge, as in the macro decks; launched 0.2 ns
-* after it, the address and data latches at ss, -40 C, 0.85 V still took the next cycle's values
-* (121 errors: wrong rows raised, wrong bits latched)
-.param per={1/fclk} tedge=50p thold=500p
-* Gear, KLU and chgtol 1e-15, as the macro decks (doc/design-notes.md). Measured on this deck at ss, -40 C,
-* 0.85 V, 20 MHz: Sparse with reltol 1e-4 was not done after 20 minutes; Sparse, KLU, and KLU with trtol 3
-* stop ('Timestep too small' at the CLK driver's inner node) at 304, 330 and 107 ns; KLU with reltol 1e-4
-* runs through in 8 minutes (10 with trtol 3 as well), KLU with chgtol 1e-15 in 6.6
+* inputs change at the stated hold, 0.05 ns after the rising edge, as in the macro decks
+.param per={1/fclk} tedge=50p thold=50p
+* Gear, KLU and chgtol 1e-15, as the macro decks (doc/design-notes.md): with the default chgtol this deck
+* stops ('Timestep too small') at sf, -40 C, 0.75 V, 209 ns in, as a write driver's inner node is kicked to 0.96 V
 .options method=gear klu chgtol=1e-15
 
 * supplies: the blocks' own, and the bench's for drivers and loads
@@ -24,29 +20,50 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 VSS vss 0 0
 
-* pin drivers, as in benches/macro_pins.inc
+* pin drivers and their wire, as in benches/macro_pins.inc
 XDCLK clk pclk vddb vss sg13g2_buf_4
-XDWE we pwe vddb vss sg13g2_buf_1
-XDA0 a0 pa0 vddb vss sg13g2_buf_1
-XDA1 a1 pa1 vddb vss sg13g2_buf_1
-XDA2 a2 pa2 vddb vss sg13g2_buf_1
-XDA3 a3 pa3 vddb vss sg13g2_buf_1
-XDD0 d0 pd0 vddb vss sg13g2_buf_1
-XDD1 d1 pd1 vddb vss sg13g2_buf_1
-XDD2 d2 pd2 vddb vss sg13g2_buf_1
-XDD3 d3 pd3 vddb vss sg13g2_buf_1
-XDD4 d4 pd4 vddb vss sg13g2_buf_1
-XDD5 d5 pd5 vddb vss sg13g2_buf_1
-XDD6 d6 pd6 vddb vss sg13g2_buf_1
-XDD7 d7 pd7 vddb vss sg13g2_buf_1
-XDD8 d8 pd8 vddb vss sg13g2_buf_1
-XDD9 d9 pd9 vddb vss sg13g2_buf_1
-XDD10 d10 pd10 vddb vss sg13g2_buf_1
-XDD11 d11 pd11 vddb vss sg13g2_buf_1
-XDD12 d12 pd12 vddb vss sg13g2_buf_1
-XDD13 d13 pd13 vddb vss sg13g2_buf_1
-XDD14 d14 pd14 vddb vss sg13g2_buf_1
-XDD15 d15 pd15 vddb vss sg13g2_buf_1
+XDWE we pwe vddb vss sg13g2_buf_4
+CWWE we vss 10f
+XDA0 a0 pa0 vddb vss sg13g2_buf_4
+CWA0 a0 vss 10f
+XDA1 a1 pa1 vddb vss sg13g2_buf_4
+CWA1 a1 vss 10f
+XDA2 a2 pa2 vddb vss sg13g2_buf_4
+CWA2 a2 vss 10f
+XDA3 a3 pa3 vddb vss sg13g2_buf_4
+CWA3 a3 vss 10f
+XDD0 d0 pd0 vddb vss sg13g2_buf_4
+CWD0 d0 vss 10f
+XDD1 d1 pd1 vddb vss sg13g2_buf_4
+CWD1 d1 vss 10f
+XDD2 d2 pd2 vddb vss sg13g2_buf_4
+CWD2 d2 vss 10f
+XDD3 d3 pd3 vddb vss sg13g2_buf_4
+CWD3 d3 vss 10f
+XDD4 d4 pd4 vddb vss sg13g2_buf_4
+CWD4 d4 vss 10f
+XDD5 d5 pd5 vddb vss sg13g2_buf_4
+CWD5 d5 vss 10f
+XDD6 d6 pd6 vddb vss sg13g2_buf_4
+CWD6 d6 vss 10f
+XDD7 d7 pd7 vddb vss sg13g2_buf_4
+CWD7 d7 vss 10f
+XDD8 d8 pd8 vddb vss sg13g2_buf_4
+CWD8 d8 vss 10f
+XDD9 d9 pd9 vddb vss sg13g2_buf_4
+CWD9 d9 vss 10f
+XDD10 d10 pd10 vddb vss sg13g2_buf_4
+CWD10 d10 vss 10f
+XDD11 d11 pd11 vddb vss sg13g2_buf_4
+CWD11 d11 vss 10f
+XDD12 d12 pd12 vddb vss sg13g2_buf_4
+CWD12 d12 vss 10f
+XDD13 d13 pd13 vddb vss sg13g2_buf_4
+CWD13 d13 vss 10f
+XDD14 d14 pd14 vddb vss sg13g2_buf_4
+CWD14 d14 vss 10f
+XDD15 d15 pd15 vddb vss sg13g2_buf_4
+CWD15 d15 vss 10f
 
 * blocks under test
 XCTRL clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15

@@ -21,9 +21,8 @@ PER_LINE = 6
 
 def ic_text():
     """Latches hold the first cycle's inputs (all 0); every first write flips its cells (flat names: extracted)."""
-    settings = ["v(xctrl.write_b)={vdd}", "v(xctrl.we_keep)=0"]
-    settings += [f"v(xctrl.al{bit}_b)={{vdd}} v(xctrl.a{bit}_keep)=0" for bit in range(4)]
-    settings += [f"v(xctrl.dl{bit}_b)={{vdd}} v(xctrl.d{bit}_keep)=0" for bit in range(pattern.BITS)]
+    pins = ["we"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(pattern.BITS)]
+    settings = [f"v(xctrl.{pin}_held)=0 v(xctrl.{pin}_keep)={{vdd}}" for pin in pins]
     settings += [f"v(xctrl.xcell{cell}.s)=0 v(xctrl.xcell{cell}.sb)={{vdd}}" for cell in range(16)]
     settings += ["v(xsense.l)={vdd} v(xsense.lb)=0"]
     settings += [f"v(blrw{bit})={{vdd}} v(blw{bit})={{vdd}}" for bit in range(pattern.BITS)]

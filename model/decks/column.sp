@@ -1,6 +1,6 @@
 model_check column: rowdec, one row of cells, one column, precharge, write driver and sense
-* Written into the run folder by model/model_check.py, which replaces @DIR@, @ROOT@, @STDCELL@ and the wire
-* capacitances @C...@, summed per line from the array in the run's cells.spice (extracted).
+* Written into the run folder by model/model_check.py, which replaces @DIR@, @ROOT@, @STDCELL@, the wire
+* capacitances @C...@, summed per line from the array in the run's cells.spice (extracted), and the phases.
 .include @DIR@/header.spice
 .include @DIR@/cells.spice
 .include @STDCELL@
@@ -8,9 +8,10 @@ model_check column: rowdec, one row of cells, one column, precharge, write drive
 .include @ROOT@/cells/precharge.spice
 .param fclk=@FCLK@
 .param per={1/fclk} tedge=50p
-* phase offsets as ctrl orders them: WLEN and the enables rise twl after PCH_B, the enables fall
-* tend and PCH_B tpch after WLEN
-.param twl=0.3n tend=0.5n tpch=1n
+* ctrl's phases, measured in the front-end deck at this corner and supply: PCH_B, WLEN, WEN and OLE
+* rise tpr, twr, ter and tor after the clock's rise and fall twf, tef, tof after its fall, and PCH_B
+* falls tpfw after the fall of a write and tpfr after a read
+@PHASES@
 .options method=gear klu chgtol=1e-15
 
 * supplies: the sense stage under test alone on VDDS; the rest of the column, the decoder and the
@@ -20,25 +21,32 @@ VDDS vdds 0 {vdd}
 VDDB vddb 0 {vdd}
 VSS vss 0 0
 
-* cycles from 0: write 1, read, write 0, read; cycle k rises at (k+0.5) per
+* cycles from 0: write 1, read (Q rises), read again, write 0, read (Q falls), read again; cycle k
+* rises at (k+0.5) per
 VPCH ppch 0 PWL(0 0
-+ {0.5*per} 0 {0.5*per+tedge} {vdd} {1*per+tpch} {vdd} {1*per+tpch+tedge} 0
-+ {1.5*per} 0 {1.5*per+tedge} {vdd} {2*per+tpch} {vdd} {2*per+tpch+tedge} 0
-+ {2.5*per} 0 {2.5*per+tedge} {vdd} {3*per+tpch} {vdd} {3*per+tpch+tedge} 0
-+ {3.5*per} 0 {3.5*per+tedge} {vdd} {4*per+tpch} {vdd} {4*per+tpch+tedge} 0)
++ {0.5*per+tpr-0.5*tedge} 0 {0.5*per+tpr+0.5*tedge} {vdd} {1*per+tpfw-0.5*tedge} {vdd} {1*per+tpfw+0.5*tedge} 0
++ {1.5*per+tpr-0.5*tedge} 0 {1.5*per+tpr+0.5*tedge} {vdd} {2*per+tpfr-0.5*tedge} {vdd} {2*per+tpfr+0.5*tedge} 0
++ {2.5*per+tpr-0.5*tedge} 0 {2.5*per+tpr+0.5*tedge} {vdd} {3*per+tpfr-0.5*tedge} {vdd} {3*per+tpfr+0.5*tedge} 0
++ {3.5*per+tpr-0.5*tedge} 0 {3.5*per+tpr+0.5*tedge} {vdd} {4*per+tpfw-0.5*tedge} {vdd} {4*per+tpfw+0.5*tedge} 0
++ {4.5*per+tpr-0.5*tedge} 0 {4.5*per+tpr+0.5*tedge} {vdd} {5*per+tpfr-0.5*tedge} {vdd} {5*per+tpfr+0.5*tedge} 0
++ {5.5*per+tpr-0.5*tedge} 0 {5.5*per+tpr+0.5*tedge} {vdd} {6*per+tpfr-0.5*tedge} {vdd} {6*per+tpfr+0.5*tedge} 0)
 VWLEN pwlen 0 PWL(0 0
-+ {0.5*per+twl} 0 {0.5*per+twl+tedge} {vdd} {1*per} {vdd} {1*per+tedge} 0
-+ {1.5*per+twl} 0 {1.5*per+twl+tedge} {vdd} {2*per} {vdd} {2*per+tedge} 0
-+ {2.5*per+twl} 0 {2.5*per+twl+tedge} {vdd} {3*per} {vdd} {3*per+tedge} 0
-+ {3.5*per+twl} 0 {3.5*per+twl+tedge} {vdd} {4*per} {vdd} {4*per+tedge} 0)
++ {0.5*per+twr-0.5*tedge} 0 {0.5*per+twr+0.5*tedge} {vdd} {1*per+twf-0.5*tedge} {vdd} {1*per+twf+0.5*tedge} 0
++ {1.5*per+twr-0.5*tedge} 0 {1.5*per+twr+0.5*tedge} {vdd} {2*per+twf-0.5*tedge} {vdd} {2*per+twf+0.5*tedge} 0
++ {2.5*per+twr-0.5*tedge} 0 {2.5*per+twr+0.5*tedge} {vdd} {3*per+twf-0.5*tedge} {vdd} {3*per+twf+0.5*tedge} 0
++ {3.5*per+twr-0.5*tedge} 0 {3.5*per+twr+0.5*tedge} {vdd} {4*per+twf-0.5*tedge} {vdd} {4*per+twf+0.5*tedge} 0
++ {4.5*per+twr-0.5*tedge} 0 {4.5*per+twr+0.5*tedge} {vdd} {5*per+twf-0.5*tedge} {vdd} {5*per+twf+0.5*tedge} 0
++ {5.5*per+twr-0.5*tedge} 0 {5.5*per+twr+0.5*tedge} {vdd} {6*per+twf-0.5*tedge} {vdd} {6*per+twf+0.5*tedge} 0)
 VWEN pwen 0 PWL(0 0
-+ {0.5*per+twl} 0 {0.5*per+twl+tedge} {vdd} {1*per+tend} {vdd} {1*per+tend+tedge} 0
-+ {2.5*per+twl} 0 {2.5*per+twl+tedge} {vdd} {3*per+tend} {vdd} {3*per+tend+tedge} 0)
++ {0.5*per+ter-0.5*tedge} 0 {0.5*per+ter+0.5*tedge} {vdd} {1*per+tef-0.5*tedge} {vdd} {1*per+tef+0.5*tedge} 0
++ {3.5*per+ter-0.5*tedge} 0 {3.5*per+ter+0.5*tedge} {vdd} {4*per+tef-0.5*tedge} {vdd} {4*per+tef+0.5*tedge} 0)
 VOLE pole 0 PWL(0 0
-+ {1.5*per+twl} 0 {1.5*per+twl+tedge} {vdd} {2*per+tend} {vdd} {2*per+tend+tedge} 0
-+ {3.5*per+twl} 0 {3.5*per+twl+tedge} {vdd} {4*per+tend} {vdd} {4*per+tend+tedge} 0)
-* D falls in the low phase after the read of 1
-VD pd 0 PWL(0 {vdd} {2*per+2*tpch} {vdd} {2*per+2*tpch+tedge} 0)
++ {1.5*per+tor-0.5*tedge} 0 {1.5*per+tor+0.5*tedge} {vdd} {2*per+tof-0.5*tedge} {vdd} {2*per+tof+0.5*tedge} 0
++ {2.5*per+tor-0.5*tedge} 0 {2.5*per+tor+0.5*tedge} {vdd} {3*per+tof-0.5*tedge} {vdd} {3*per+tof+0.5*tedge} 0
++ {4.5*per+tor-0.5*tedge} 0 {4.5*per+tor+0.5*tedge} {vdd} {5*per+tof-0.5*tedge} {vdd} {5*per+tof+0.5*tedge} 0
++ {5.5*per+tor-0.5*tedge} 0 {5.5*per+tor+0.5*tedge} {vdd} {6*per+tof-0.5*tedge} {vdd} {6*per+tof+0.5*tedge} 0)
+* D falls in the low phase after the second read of 1
+VD pd 0 PWL(0 {vdd} {3.25*per} {vdd} {3.25*per+tedge} 0)
 
 * drivers: kit buffers near ctrl's own output stages (WLEN 2/5 um, the others smaller), with ctrl's
 * wire estimates on WLEN (8 fF), WEN (19 fF) and OLE (16 fF)
@@ -127,6 +135,23 @@ XREST14 blrw blw vss vss vdd vss hdcell
 XREST15 blrw blw vss vss vdd vss hdcell
 XPCH blrw blw pch_b vdd precharge
 XWDRV d wen blrw blw vdd vss wdrv
+* the other 15 write drivers on WEN, D low and their outputs tied where they drive them, so WEN rises
+* as slowly as in the macro: a faster WEN shortens the bitline's sag in a write of 0 over a 1
+XWOFF1 vss wen vdd vss vdd vss wdrv
+XWOFF2 vss wen vdd vss vdd vss wdrv
+XWOFF3 vss wen vdd vss vdd vss wdrv
+XWOFF4 vss wen vdd vss vdd vss wdrv
+XWOFF5 vss wen vdd vss vdd vss wdrv
+XWOFF6 vss wen vdd vss vdd vss wdrv
+XWOFF7 vss wen vdd vss vdd vss wdrv
+XWOFF8 vss wen vdd vss vdd vss wdrv
+XWOFF9 vss wen vdd vss vdd vss wdrv
+XWOFF10 vss wen vdd vss vdd vss wdrv
+XWOFF11 vss wen vdd vss vdd vss wdrv
+XWOFF12 vss wen vdd vss vdd vss wdrv
+XWOFF13 vss wen vdd vss vdd vss wdrv
+XWOFF14 vss wen vdd vss vdd vss wdrv
+XWOFF15 vss wen vdd vss vdd vss wdrv
 CBLRW blrw vss @CBLRW@
 CBLW blw vss @CBLW@
 
@@ -159,7 +184,7 @@ XSOLE15 vdd ole qole15 vdd vss sense
 .ic v(xrow8.s)=0 v(xrow8.sb)={vdd} v(xrow9.s)={vdd} v(xrow9.sb)=0 v(xrow10.s)=0 v(xrow10.sb)={vdd} v(xrow11.s)={vdd} v(xrow11.sb)=0 v(xrow12.s)=0 v(xrow12.sb)={vdd} v(xrow13.s)={vdd} v(xrow13.sb)=0 v(xrow14.s)=0 v(xrow14.sb)={vdd} v(xrow15.s)={vdd} v(xrow15.sb)=0
 .ic v(xsole1.l)={vdd} v(xsole1.lb)=0 v(xsole2.l)={vdd} v(xsole2.lb)=0 v(xsole3.l)={vdd} v(xsole3.lb)=0 v(xsole4.l)={vdd} v(xsole4.lb)=0 v(xsole5.l)={vdd} v(xsole5.lb)=0 v(xsole6.l)={vdd} v(xsole6.lb)=0 v(xsole7.l)={vdd} v(xsole7.lb)=0 v(xsole8.l)={vdd} v(xsole8.lb)=0 v(xsole9.l)={vdd} v(xsole9.lb)=0 v(xsole10.l)={vdd} v(xsole10.lb)=0 v(xsole11.l)={vdd} v(xsole11.lb)=0 v(xsole12.l)={vdd} v(xsole12.lb)=0 v(xsole13.l)={vdd} v(xsole13.lb)=0 v(xsole14.l)={vdd} v(xsole14.lb)=0 v(xsole15.l)={vdd} v(xsole15.lb)=0
 
-.tran 0.1n {4.5*per} 0 {per/10}
+.tran 0.1n {6.5*per} 0 {per/10}
 
 .control
 save v(wlrw) v(blrw) v(ole) v(q) v(xcell.s) i(vdds)

@@ -5,8 +5,8 @@ model_check front end: ctrl and rowdec driving the array
 .include @DIR@/cells.spice
 .include @STDCELL@
 .param fclk=@FCLK@
-.param per={1/fclk} tedge=50p thold=500p
-* a long idle tail, clock low, for the standby currents
+.param per={1/fclk} tedge=50p thold=50p
+* a long idle tail, clock low, for the pin toggles and then the standby currents
 .param tidle=@TIDLE@
 .options method=gear klu chgtol=1e-15
 
@@ -18,29 +18,50 @@ VDDS vdds 0 {vdd}
 VDDB vddb 0 {vdd}
 VSS vss 0 0
 
-* pin drivers: kit buffers, as in benches/macro_pins.inc
+* pin drivers: kit buffers, as in benches/macro_pins.inc; one source for each group of pins
 XDCLK clk pclk vddb vss sg13g2_buf_4
-XDWE we pwe vddb vss sg13g2_buf_1
-XDA0 a0 pa0 vddb vss sg13g2_buf_1
-XDA1 a1 pa1 vddb vss sg13g2_buf_1
-XDA2 a2 pa2 vddb vss sg13g2_buf_1
-XDA3 a3 pa3 vddb vss sg13g2_buf_1
-XDD0 d0 pd0 vddb vss sg13g2_buf_1
-XDD1 d1 pd1 vddb vss sg13g2_buf_1
-XDD2 d2 pd2 vddb vss sg13g2_buf_1
-XDD3 d3 pd3 vddb vss sg13g2_buf_1
-XDD4 d4 pd4 vddb vss sg13g2_buf_1
-XDD5 d5 pd5 vddb vss sg13g2_buf_1
-XDD6 d6 pd6 vddb vss sg13g2_buf_1
-XDD7 d7 pd7 vddb vss sg13g2_buf_1
-XDD8 d8 pd8 vddb vss sg13g2_buf_1
-XDD9 d9 pd9 vddb vss sg13g2_buf_1
-XDD10 d10 pd10 vddb vss sg13g2_buf_1
-XDD11 d11 pd11 vddb vss sg13g2_buf_1
-XDD12 d12 pd12 vddb vss sg13g2_buf_1
-XDD13 d13 pd13 vddb vss sg13g2_buf_1
-XDD14 d14 pd14 vddb vss sg13g2_buf_1
-XDD15 d15 pd15 vddb vss sg13g2_buf_1
+XDWE we pwe vddb vss sg13g2_buf_4
+CWWE we vss 10f
+XDA0 a0 pa vddb vss sg13g2_buf_4
+CWA0 a0 vss 10f
+XDA1 a1 pa vddb vss sg13g2_buf_4
+CWA1 a1 vss 10f
+XDA2 a2 pa vddb vss sg13g2_buf_4
+CWA2 a2 vss 10f
+XDA3 a3 pa vddb vss sg13g2_buf_4
+CWA3 a3 vss 10f
+XDD0 d0 pd vddb vss sg13g2_buf_4
+CWD0 d0 vss 10f
+XDD1 d1 pd vddb vss sg13g2_buf_4
+CWD1 d1 vss 10f
+XDD2 d2 pd vddb vss sg13g2_buf_4
+CWD2 d2 vss 10f
+XDD3 d3 pd vddb vss sg13g2_buf_4
+CWD3 d3 vss 10f
+XDD4 d4 pd vddb vss sg13g2_buf_4
+CWD4 d4 vss 10f
+XDD5 d5 pd vddb vss sg13g2_buf_4
+CWD5 d5 vss 10f
+XDD6 d6 pd vddb vss sg13g2_buf_4
+CWD6 d6 vss 10f
+XDD7 d7 pd vddb vss sg13g2_buf_4
+CWD7 d7 vss 10f
+XDD8 d8 pd vddb vss sg13g2_buf_4
+CWD8 d8 vss 10f
+XDD9 d9 pd vddb vss sg13g2_buf_4
+CWD9 d9 vss 10f
+XDD10 d10 pd vddb vss sg13g2_buf_4
+CWD10 d10 vss 10f
+XDD11 d11 pd vddb vss sg13g2_buf_4
+CWD11 d11 vss 10f
+XDD12 d12 pd vddb vss sg13g2_buf_4
+CWD12 d12 vss 10f
+XDD13 d13 pd vddb vss sg13g2_buf_4
+CWD13 d13 vss 10f
+XDD14 d14 pd vddb vss sg13g2_buf_4
+CWD14 d14 vss 10f
+XDD15 d15 pd vddb vss sg13g2_buf_4
+CWD15 d15 vss 10f
 
 * control and decoder
 XCTRL clk we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
@@ -72,57 +93,46 @@ XW13 dl13 wen blrw13 blw13 vddw vss wdrv
 XW14 dl14 wen blrw14 blw14 vddw vss wdrv
 XW15 dl15 wen blrw15 blw15 vddw vss wdrv
 
-* sense stages: the load of OLE; their inputs stay at the precharge level, as in benches/blocks/control.sp,
-* so the column deck measures them
-XS0 vdds ole qs0 vdds vss sense
-XS1 vdds ole qs1 vdds vss sense
-XS2 vdds ole qs2 vdds vss sense
-XS3 vdds ole qs3 vdds vss sense
-XS4 vdds ole qs4 vdds vss sense
-XS5 vdds ole qs5 vdds vss sense
-XS6 vdds ole qs6 vdds vss sense
-XS7 vdds ole qs7 vdds vss sense
-XS8 vdds ole qs8 vdds vss sense
-XS9 vdds ole qs9 vdds vss sense
-XS10 vdds ole qs10 vdds vss sense
-XS11 vdds ole qs11 vdds vss sense
-XS12 vdds ole qs12 vdds vss sense
-XS13 vdds ole qs13 vdds vss sense
-XS14 vdds ole qs14 vdds vss sense
-XS15 vdds ole qs15 vdds vss sense
+* sense stages: the load of OLE and of the bitlines; on their own supply, which the column deck measures
+XS0 blrw0 ole qs0 vdds vss sense
+XS1 blrw1 ole qs1 vdds vss sense
+XS2 blrw2 ole qs2 vdds vss sense
+XS3 blrw3 ole qs3 vdds vss sense
+XS4 blrw4 ole qs4 vdds vss sense
+XS5 blrw5 ole qs5 vdds vss sense
+XS6 blrw6 ole qs6 vdds vss sense
+XS7 blrw7 ole qs7 vdds vss sense
+XS8 blrw8 ole qs8 vdds vss sense
+XS9 blrw9 ole qs9 vdds vss sense
+XS10 blrw10 ole qs10 vdds vss sense
+XS11 blrw11 ole qs11 vdds vss sense
+XS12 blrw12 ole qs12 vdds vss sense
+XS13 blrw13 ole qs13 vdds vss sense
+XS14 blrw14 ole qs14 vdds vss sense
+XS15 blrw15 ole qs15 vdds vss sense
 
-* inputs: write 0x0000 to word 0, write 0xFFFF to word 15, read 15, read 0; each launched at the hold
-* time after the previous rising edge; the clock rises at (k+0.5) per and stays low after 4 per
+* inputs: write 0x0000 to word 0 (its cells hold 1s), write 0xFFFF to word 15 (0s), read 15, read 0;
+* each launched at the hold time after the previous rising edge; the clock rises at (k+0.5) per and
+* stays low after 4 per
 VCLK pclk 0 PWL(0 0
 + {0.5*per-0.625*tedge} 0 {0.5*per+0.625*tedge} {vdd} {1*per-0.625*tedge} {vdd} {1*per+0.625*tedge} 0
 + {1.5*per-0.625*tedge} 0 {1.5*per+0.625*tedge} {vdd} {2*per-0.625*tedge} {vdd} {2*per+0.625*tedge} 0
 + {2.5*per-0.625*tedge} 0 {2.5*per+0.625*tedge} {vdd} {3*per-0.625*tedge} {vdd} {3*per+0.625*tedge} 0
 + {3.5*per-0.625*tedge} 0 {3.5*per+0.625*tedge} {vdd} {4*per-0.625*tedge} {vdd} {4*per+0.625*tedge} 0)
-VWE pwe 0 PWL(0 {vdd} {1.5*per+thold-0.625*tedge} {vdd} {1.5*per+thold+0.625*tedge} 0)
-VA0 pa0 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd}
-+ {2.5*per+thold-0.625*tedge} {vdd} {2.5*per+thold+0.625*tedge} 0)
-VA1 pa1 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd}
-+ {2.5*per+thold-0.625*tedge} {vdd} {2.5*per+thold+0.625*tedge} 0)
-VA2 pa2 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd}
-+ {2.5*per+thold-0.625*tedge} {vdd} {2.5*per+thold+0.625*tedge} 0)
-VA3 pa3 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd}
-+ {2.5*per+thold-0.625*tedge} {vdd} {2.5*per+thold+0.625*tedge} 0)
-VD0 pd0 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD1 pd1 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD2 pd2 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD3 pd3 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD4 pd4 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD5 pd5 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD6 pd6 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD7 pd7 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD8 pd8 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD9 pd9 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD10 pd10 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD11 pd11 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD12 pd12 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD13 pd13 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD14 pd14 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
-VD15 pd15 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd})
+
+* then, with the clock low and the latches open, each pin group toggles alone, tgap apart from
+* tq on: D falls and rises, A rises and falls, WE rises and falls
+.param tq={4.5*per} tgap=@TGAP@
+VWE pwe 0 PWL(0 {vdd} {1.5*per+thold-0.625*tedge} {vdd} {1.5*per+thold+0.625*tedge} 0
++ {tq+5*tgap-0.625*tedge} 0 {tq+5*tgap+0.625*tedge} {vdd}
++ {tq+6*tgap-0.625*tedge} {vdd} {tq+6*tgap+0.625*tedge} 0)
+VA pa 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd}
++ {2.5*per+thold-0.625*tedge} {vdd} {2.5*per+thold+0.625*tedge} 0
++ {tq+3*tgap-0.625*tedge} 0 {tq+3*tgap+0.625*tedge} {vdd}
++ {tq+4*tgap-0.625*tedge} {vdd} {tq+4*tgap+0.625*tedge} 0)
+VD pd 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {vdd}
++ {tq+1*tgap-0.625*tedge} {vdd} {tq+1*tgap+0.625*tedge} 0
++ {tq+2*tgap-0.625*tedge} 0 {tq+2*tgap+0.625*tedge} {vdd})
 
 * start state: the cells and output latches of benches/macro_access.ic
 .include @DIR@/front.ic
@@ -130,9 +140,9 @@ VD15 pd15 0 PWL(0 0 {0.5*per+thold-0.625*tedge} 0 {0.5*per+thold+0.625*tedge} {v
 .tran 1n {4*per+tidle} 0 {per} uic
 
 .control
-save v(clk) v(wlrw15) v(wlrw0) v(ole) i(vddf) i(vdda) i(vddw) i(vdds)
+save v(clk) v(wlrw15) v(wlrw0) v(pch_b) v(wlen) v(wen) v(ole) i(vddf) i(vdda) i(vddw) i(vdds)
 run
 rusage time traniter tranpoints
-wrdata front.dat v(clk) v(wlrw15) v(wlrw0) v(ole) i(vddf) i(vdda) i(vddw) i(vdds)
+wrdata front.dat v(clk) v(wlrw15) v(wlrw0) v(pch_b) v(wlen) v(wen) v(ole) i(vddf) i(vdda) i(vddw) i(vdds)
 .endc
 .end

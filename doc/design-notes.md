@@ -2,7 +2,10 @@
 
 Each entry is a failure met while designing the macro, with its cause and the fix. Figures name the run
 that gave them; runs marked "sizing sweep" were plain ngspice decks outside the sign-off, at the nominal
-model with 40 fixed-seed mismatch draws, and are superseded by the sign-off rows in the README.
+model with 40 fixed-seed mismatch draws, and are superseded by the sign-off rows in the README. Runs marked
+"design run" (2026-12-25) were `signoff sim` of a bench, or of a copy of one with more nodes saved or one
+option changed, at one corner, on the cells of that stage of the periphery rebuild; the rows in the README
+come from the whole CI run on the final cells.
 
 ## Write margin of SB from 1 to 0 was the weak direction
 
@@ -73,7 +76,7 @@ the rising one, so that their edges fall in the clock's cluster of short steps, 
 iterations (65,469); the decks keep the launch at the stated hold, which also changes the inputs while
 a wordline is up.
 
-### Still open: macro_rw at fs, -40 C, 0.85 V
+### macro_rw at fs, -40 C, 0.85 V (closed)
 
 In run C (the full sign-off of commit 79dc1b0) nineteen of the twenty `macro_rw` runs at 0.85 V and
 100 MHz ran through with `chgtol = 1e-15`, but fs, -40 C, 0.85 V stopped at 952 ns. With every node
@@ -89,8 +92,10 @@ attempts on that corner (the same deck with one change each, one run each):
 | chgtol 1e-15 and reltol 5e-4 | runs through: 0 wrong bits, `wl_pch_gap_ns` 2.65, 93,894 iterations (1.4 times) |
 
 The last one would add 40 % to every macro run, on top of the 50 % of chgtol, and was not run at the
-other corners, so the deck keeps chgtol alone and `rw_085v` stands in `signoff/pending` for this
-corner. The 0.75 V stretch run at ss stopped the same way (2.27 us).
+other corners, so the deck kept chgtol alone and `rw_085v` stood in `signoff/pending` for this
+corner. The 0.75 V stretch run at ss stopped the same way (2.27 us). Both ran through with 0 wrong bits
+once the detector had lost its feedback loop (design runs, chgtol 1e-15: fs, -40 C, 0.85 V, 20 MHz and ss,
+-40 C, 0.75 V, 10 MHz; see the periphery rebuild below).
 
 ## CI does not fit two cores
 
@@ -208,3 +213,96 @@ floor is the latches' hold. The fix is a design change not made yet (close the l
 tap of the clock buffer, or delay A, D and WE into them and restate the setup); until then the
 datasheet states the macro's floor from the map and the model's from the margins, and the model is not a
 functional sign-off below 0.85 V.
+
+## The periphery rebuilt for timing
+
+The specification's macro had three faults in its periphery: the input latches needed a hold of 0.50 ns
+(0.2 ns was too little at ss, -40 C, 0.85 V, and 0.50 ns too little at sf, -40 C, 0.75 V), the replica
+detector's regenerative flip stopped the transient at fs, -40 C, 0.85 V, and a clocked keeper's floating
+stack node in every latch was kicked 0.2 V above VDD. The entries below are the rebuild's failures.
+
+### A regenerative detector cannot be replaced by a ratioed inverter alone
+
+Without its feedback PMOS, the detector (NMOS 1.00/0.13 um, PMOS 0.15/1.00 um) trips 83 mV above the
+pass gates' Vtn at ff, 85 C, 1.32 V (Vtn: 100 nA x W/L at 50 mV, the lower of PG_rw and PG_w; DC design
+runs). Lowering the trip by ratio alone (NMOS 2.0 um, PMOS 0.15/4.0 um) made the detector 3.8 ns slow at
+ss, -40 C, 1.08 V, where the 100 MHz low phase is 5 ns. The fix takes the lower threshold of a long NMOS
+in this kit (its halo implants): NMOS 2.00/0.50 um with the 0.15/1.00 um PMOS trips 41 mV or more below
+Vtn at every corner, both temperature ends and 0.75, 0.85 and 1.32 V, and costs 0.2 ns (1.06 against
+0.86 ns at ss, -40 C, 1.08 V). The second stage's PMOS is long (0.15/0.30 um) so that it conducts little
+while the first stage's slow edge crosses over, which lowered the trip margin to 36 mV at ff, 85 C,
+1.32 V (row `replica_trip`, `make trip`).
+
+### The default charge tolerance still stops the transients
+
+With the new latches and detector the control bench at sf, -40 C, 0.75 V still stopped at the default
+chgtol, 209 ns in ('Timestep too small', design run). With every node saved, the last accepted step
+(0.6 ns, as the input latches opened) had kicked a write driver's tri-state inner node (between the D and
+WENB PMOS of `wdrv`) to 0.96 V, 0.21 V above VDD, and a decoder NAND3 stack node to -0.16 V in an earlier
+case; from there no step converged. Such a node floats whenever both devices beside it are off and is
+kicked by its gate's edge, so every tri-state and NAND stack has one. Recorded attempts (design runs of
+`macro_rw`, 0.85 V at 20 MHz or 0.75 V at 10 MHz, and of the control bench):
+
+| options | control, sf, -40 C, 0.75 V | macro_rw, fs, -40 C, 0.85 V | macro_rw, ss, -40 C, 0.75 V | macro_rw, tt, 1.2 V, 100 MHz |
+|---|---|---|---|---|
+| default (chgtol 1e-14) | stops at 209 ns | | | 0 wrong bits, 43,911 iterations, 8,160 points, 893 s |
+| default and gmin = 1e-11 | stops at 810 ns | stops at 206 ns | stops at 1.22 us | |
+| chgtol = 5e-15 | | stops at 1.40 us | stops at 3.42 us | 0 wrong bits, 46,824 iterations, 10,491 points, 949 s (sf, -40 C, 0.75 V: 0 wrong bits) |
+| chgtol = 1e-15 | 0 errors | 0 wrong bits | 0 wrong bits | 0 wrong bits, 67,051 iterations, 17,644 points, 1,310 s |
+
+The old periphery at tt, 1.2 V, 100 MHz with chgtol 1e-15 took 67,754 iterations, 17,606 points and
+1,175 s (design run, the landed commit f5cbb5b). The CPU seconds were measured with other runs on the
+machine and compare only roughly. Both gmin and a node shunt of 1e12 ohm moved the stop or hid it on the
+first failing case, but a shunt of 1e11 ohm stopped there again: they move the step sequence, not the
+cause. The decks keep chgtol 1e-15; the CI time is in `signoff/pending` (`ci_time`).
+
+### A narrow input delay did not track the latch's close at low supply
+
+The first input delay copied the two latch-clock stages scaled down to 0.15 um devices. Its delay against
+the close (CLK 50 % to latch_open_b 50 %) was 1.23 times at ss, -40 C, 0.85 V and 1.27 times at ff,
+85 C, 1.32 V, but 1.04 times at sf, -40 C, 0.75 V, and at ss, -40 C, 0.75 V a windowed input was caught
+half-way (design runs). The cause is the narrow-width effect: at 0.75 V, cold, a 0.15 um sg13_lv NMOS
+carries 1.6 (ss) to 1.8 (sf) times the current a micron of a 0.80 um one, and 1.35 times at ff, 1.32 V
+(DC design runs). The fix draws the clock stages' devices as fingers of the delay's widths (LATCHN0 to
+N2 five 0.16 um fingers, LATCHBP five 0.40 um), so both sides carry the same current a micron: the delay
+is then 1.64 (ss, 0.75 V), 1.45 (sf, 0.75 V), 1.60 (ss, 0.85 V) and 1.50 (ff, 1.32 V) times the close,
+for both data edges (design runs of the control bench with the final delay).
+
+### A literal copy of the clock stages took 16 uA
+
+The input delay first copied both clock stages with their gate loads (0.16/0.40 um inverters, 1.5 um
+NMOS and PMOS gate loads and 4 fF of wire a stage). `macro_idd` then gave 126.4 uA at tt, 1.2 V, 100 MHz
+(design run), against 110.8 uA before the rebuild and the 125 uA that the rebuild had to stay under. A
+D toggle cost 14.4 fJ in the delay alone. The delay is now two inverters with each device stacked two
+high and 2.8 fF of wire a stage: the same delay within 10 % at tt and ff and longer at 0.75 V, 6.9 fJ a
+toggle (DC and transient design runs of the delay alone), and `macro_idd` 120.1 uA (design run).
+
+### The setup grew with the input delay
+
+The address reaches the decoder through the input delay, so it must arrive that much earlier for the
+row to be decoded before WLEN rises. With inputs valid only over a window (control bench, design runs),
+CLK to the far-end wordline was 1.407 ns with 2.0 ns of setup at ss, -40 C, 0.85 V, against 1.385 ns
+with inputs settled long before; with 1.4 ns of setup it was 1.81 ns (no wrong bit, but the read access
+grows). At 0.75 V, -40 C, 2.4 ns left the wordline unchanged at sf, but ss needed 4.6 ns (with 4.0 ns it
+rose 0.23 ns late). The stated setup is therefore 2.0 ns from 0.85 V (it was 0.30 ns) and 4.6 ns at
+0.75 V, and the stated hold 0.05 ns (it was 0.50 ns). At the fast end, 0.4 ns of setup already left the
+wordline unchanged (ff, 85 C, 1.32 V).
+
+### A window near the setup boundary leaves a latch metastable
+
+With 1.0 ns of setup at ss, -40 C, 0.85 V the delayed input was still rising when the latch closed, two
+address latches were left at 0.36 V, and Gear with 2 ns steps held that unstable state for 10 ns before
+no step converged at 536 ns (design run, every node saved): implicit integration with steps much longer
+than the loop's time constant damps its growth. The window bench runs at the stated setup, where the
+delayed input has settled well before the close.
+
+### The model's energy a cycle was 20 % low
+
+The model gave 1.055 pJ a cycle at tt, 1.2 V, 100 MHz against 1.33 pJ from `macro_idd`. With a supply of
+its own for each block in the idd pattern (a design run whose total matched `macro_idd`), four causes
+showed: a write of 0 over stored 1s was never counted (WL_rw rises before WEN, the cells pull BLRW down
+and the write driver restores it, about 21 fJ a bit), the input pins' toggles were not counted, the
+sense inputs sat off the bitlines in the front-end deck and lost their share of the precharge, and the
+column deck raised WEN with WLEN and with a light load. `model_check` now counts both writes, each pin
+group's toggle, the sense stages on the bitlines and ctrl's own phase timing; its energy a cycle came
+within 1.3 % of `macro_idd` at tt (design run: 1.501 against 1.521 pJ).
