@@ -143,9 +143,9 @@ for pin in inputs:
                 "* process, supply and temperature, so that the hold at the pins is near zero. Each device",
                 "* is a finger of the clock stages' devices (0.16 um as LATCHN0's, 0.40 um as LATCHBP's;",
                 "* the narrow-width effect makes a 0.16 um NMOS half as strong again a micron as a wide",
-                "* one), stacked two high so that a small wire load gives the delay: a third to a half",
-                "* longer than the close at every corner, for both data edges. A literal copy of the",
-                "* clock stages with their gate loads took twice the energy a toggle."]
+                "* one), stacked two high so that a small wire load gives the delay: 1.45 to 1.64 times",
+                "* the close at the corners checked, for both data edges. A literal copy of the clock",
+                "* stages with their gate loads took twice the energy a toggle."]
     for stage, (node_in, node_out, width_n) in enumerate(((pin, stage1, 0.16), (stage1, stage2, 0.16)), 1):
         out += [nmos(f"{pin}N{stage}A", node_out, node_in, f"{node_out}_n", width_n),
                 nmos(f"{pin}N{stage}B", f"{node_out}_n", node_in, "VSS", width_n),

@@ -70,7 +70,15 @@ def main(argv=None):
         check_high(waves["pch_b"], vdd, "PCH_B")
         print(f"readback: {len(reads)} reads, period {per * 1e9:.3f} ns, vdd {vdd} V", file=sys.stderr)
         errors, wrong = count_errors(waves, reads, per, vdd)
-        gap = wordline_precharge_gap(waves, per, vdd, threshold)
+        try:
+            gap = wordline_precharge_gap(waves, per, vdd, threshold)
+        except InputError as error:
+            # a write wordline that never rises or never falls in time is a failed cycle: with wrong
+            # reads it is a failure to count; with every read right it is no figure at all
+            if errors == 0:
+                raise
+            print(f"readback: {error}; no wl_pch_gap_ns", file=sys.stderr)
+            gap = None
     except (InputError, PatternError) as error:
         print(f"readback: {error}", file=sys.stderr)
         return 2
@@ -78,7 +86,8 @@ def main(argv=None):
         for cycle, address, expected, got in wrong:
             print(f"readback: cycle {cycle} address {address} expected 0x{expected:04X} got 0x{got:04X}", file=sys.stderr)
     print(f"errors = {errors}")
-    print(f"wl_pch_gap_ns = {gap * 1e9:.4f}")
+    if gap is not None:
+        print(f"wl_pch_gap_ns = {gap * 1e9:.4f}")
     return 0
 
 

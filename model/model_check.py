@@ -31,8 +31,8 @@ LOW_TAG = "085v"
 
 # front-end tail, clock low: one pin group toggles every TOGGLE_GAP, then the nodes settle and the
 # standby currents are averaged over LEAK_WINDOW. At sf, -40 C, 0.85 V the array's current averaged
-# -2.4 pA a bit from 60 to 110 ns after the last toggle, and came within 5 % of its value 0.9 us
-# after that toggle only 0.65 us after it; a quiet microsecond costs few time points.
+# -2.4 pA a bit from 60 to 110 ns after the last toggle, and reached 5 % of its value at 0.9 us only
+# 0.65 us after that toggle; a quiet microsecond costs few time points.
 TOGGLE_GAP = 10e-9
 SETTLE = 1e-6
 LEAK_WINDOW = 50e-9

@@ -167,3 +167,29 @@ def test_coupling_spike_on_precharge_accepted(tmp_path):
     code, figures, _ = run(tmp_path, signals)
     assert code == 0
     assert figures["errors"] == 0
+
+
+def no_writes(signals):
+    """The same waves with every write wordline held low, as a macro that never completes a cycle."""
+    return signals | {f"wlw{row}": [(0, 0.0), (len(CYCLES) * PER, 0.0)] for row in range(16)}
+
+
+def test_no_write_wordline_with_wrong_reads_counts_the_bits(tmp_path):
+    code, figures, log = run(tmp_path, no_writes(macro_waves(CYCLES, flips={2: 0x00F0})))
+    assert code == 0
+    assert figures == {"errors": 4}
+    assert "no write wordline rises" in log
+
+
+def test_no_write_wordline_with_right_reads_has_no_figure(tmp_path):
+    code, figures, log = run(tmp_path, no_writes(macro_waves(CYCLES)))
+    assert code == 2 and figures == {}
+    assert "no write wordline rises" in log
+
+
+def test_wordline_still_high_with_wrong_reads_counts_the_bits(tmp_path):
+    signals = macro_waves(CYCLES, flips={5: 0x0001})
+    signals["wlw7"] = [(0, 0.0), (1.5 * PER, 0.0), (1.5 * PER + 0.1 * NS, VDD), (len(CYCLES) * PER, VDD)]
+    code, figures, log = run(tmp_path, signals)
+    assert code == 0 and figures == {"errors": 1}
+    assert "still high at the next rising edge" in log

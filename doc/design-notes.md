@@ -266,7 +266,11 @@ carries 1.6 (ss) to 1.8 (sf) times the current a micron of a 0.80 um one, and 1.
 (DC design runs). The fix draws the clock stages' devices as fingers of the delay's widths (LATCHN0 to
 N2 five 0.16 um fingers, LATCHBP five 0.40 um), so both sides carry the same current a micron: the delay
 is then 1.64 (ss, 0.75 V), 1.45 (sf, 0.75 V), 1.60 (ss, 0.85 V) and 1.50 (ff, 1.32 V) times the close,
-for both data edges (design runs of the control bench with the final delay).
+for both data edges (design runs of the control bench with the final delay). Under mismatch, 11
+fixed-seed samples of `ctrl` alone (its pins driven as in the macro benches, inputs changing 50 ps after
+each rising edge, 84 latch edges a sample; design runs with the kit's mismatch corners) gave, as the
+delayed input's arrival at its latch less the close: at sf, -40 C, 0.75 V at least 75 ps (mean 433 ps),
+and at ff, 85 C, 1.32 V at least 86 ps (mean 132 ps). Every latch kept the value it held at the edge.
 
 ### A literal copy of the clock stages took 16 uA
 
