@@ -36,68 +36,35 @@ The datasheet for users of the macro, its model and its self-test is `doc/datash
 
 Every figure below comes from a run named in its row:
 
-- **Run C**: `signoff run -j 7 signoff/sram16x16.toml` of commit 79dc1b0, whose cells, benches and
-  limits are those of this release, 2026-12-24 (93 min wall, 445 CPU minutes, verdict SIGNOFF OPEN).
-- **Run E**: `signoff run signoff/array.toml` of the same commit, 2026-12-24 (SIGNOFF PASS: DRC clean in
-  the kit's deck, LVS match, extraction capacitance only, array_leakage met, the planted layout fault
-  caught).
-- **Run D**: `.ci/run` in a fresh clone of commit 5ec201d (the same cells and benches), empty HOME,
-  8 cores, 2026-12-24: green in 79 min 7 s; its figures equal run C's.
-- **Run F**: `.ci/run` in a fresh clone of commit 94620b7 (the same cells and decks, with the model,
-  the self-test and its flow), empty HOME, 8 cores, 2026-12-24: green in 87 min 0 s and 469 CPU minutes (the first 35 minutes beside four datasheet runs): sign-off of the array PASS, of the macro OPEN with every failing item pending; spec rows 66 min, the four planted faults 20 min, all caught. Every figure that run C
-  also has is equal in run F; the model, self-test and flow rows are run F's.
-- **Run G**: the same `.ci/run` in a fresh clone of commit 50689fa (run F's code with the datasheet and
-  these documents), empty HOME, 8 cores, 2026-12-25: green in 82 min 21 s and 477 CPU minutes, the same
-  verdicts and faults caught. Of the later commits one changes code: `tb/bist_reset.py` shares
-  `tb/bist_sim.py`'s way of running Icarus (checked by the unit tests and both Icarus benches in a fresh
-  clone, not by a whole CI run); the others change documents only.
-- **Crossings**: `make crossings`, 2026-12-24, table in `doc/crossings.md`.
-- **Sweeps**: `make datasheet-runs`, 2026-12-24, recorded in `doc/data/` and drawn in the datasheet
-  (`doc/datasheet.md`).
+- **Run I**: `.ci/run` in a fresh clone of commit d34fd2c, empty HOME, 8 cores to itself, 2026-12-25:
+  {{RUNI}}
+- **Run H**: the same on commit 6c01866 (the same cells and decks, with the read-back script before its
+  last change and a 30-minute time-out on `macro_rw`) was stopped: the datasheet's sweeps shared its cores,
+  and ten `macro_rw` runs passed the time-out unfinished. The time-out is now 60 minutes, and no figure here
+  comes from run H.
+- **Crossings**: `make crossings`, 2026-12-25, table in `doc/crossings.md`.
+- **Sweeps**: `make shmoo`, `make fmax`, `make access-sweep`, `make model-runs` and `make butterfly`,
+  2026-12-25, recorded in `doc/data/` and drawn in the datasheet.
+- **Design runs**: single benches while designing, named in `doc/design-notes.md`.
 
 "Transistors, extracted array" is the whole macro in ngspice, every block as `sg13_lv` PSP devices, with
 the array as Magic extracts it from `build/layout/array.gds` (devices and wiring capacitance); `ctrl`,
 `rowdec`, `wdrv` and `sense` are still their hand-written netlists (`ctrl` with stated wire loads), and the pins
 are driven and loaded by kit standard cells. "Schematic" is a hand-written netlist alone.
 
-| row | limit | figure | from | run |
-|---|---|---|---|---|
-| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array | C |
-| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array | C |
-| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | C |
-| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | 0 in nine of ten runs; fs -40 C not measured: the transient stops at 952 ns (open, `signoff/pending`; a deck with reltol 5e-4 added gave 0 there, see the design notes) | transistors, extracted array | C |
-| rw_075v (stretch): 0.75 V 10 MHz | 0 | 0 at tt, ff, fs; 208 at sf; ss stops at 2.27 us (unmet) | transistors, extracted array | C |
-| access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.362 ns at -40 C, 1.362 ns at 85 C (met) | transistors, extracted array | C |
-| access_ss_3ns (stretch) | 3 ns | 1.362 ns (met) | transistors, extracted array | C |
-| read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | C |
-| write margin, mean - 4 sigma, 0.85 V, worst of ten points | 50 mV | 113.9 mV at sf -40 C (met) | schematic bitcell, 200 samples a point | C |
-| array_leakage: per bit, ff 1.32 V 85 C | 2 nA | 1.669 nA (met) | extracted array | C, E |
-| idd_100mhz: tt 1.2 V 27 C, alternating W/R | 200 uA | 110.8 uA (met) | transistors, extracted array | C |
-| setup_hold_slow: inputs valid only over the stated setup and hold, ss 0.85 V -40 C 20 MHz | 0 | 0 (met) | transistors, extracted array | C |
-| setup_hold_fast: same, ff 1.32 V 85 C 100 MHz | 0 | 0 (met) | transistors, extracted array | C |
-| setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 0.30 / 0.50 ns | 0.292 / 0.480 ns (met) | transistors, extracted array | C |
-| setup_pins_fast / hold_pins_fast | 0.30 / 0.50 ns | 0.287 / 0.475 ns (met) | transistors, extracted array | C |
-| keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.7 mV (ff) and 1.5 mV (fs) | transistors, extracted array | C |
-| model_access: model read access against a whole-macro transient at the same corner | 15 % | 2.96 % tt, 2.75 % ss, 2.06 % ff, 2.31 % sf, 2.27 % fs (met) | model, against transistors with the extracted array | F |
-| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | F |
-| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | F |
-| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | F |
-| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | F |
-| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | F |
+{{ROWS}}
 
-The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run that finished: the
-least gap is 0.79 ns (ff, 1.32 V, 100 MHz) and 1.85 ns at 0.85 V (`wl_pch_gap_ns`, run C). The
-margin goals per point (mean minus four sigma of 200 fixed-seed samples, run C):
+{{GAP}}
 
 | point | tt -40 | tt 85 | ss -40 | ss 85 | ff -40 | ff 85 | sf -40 | sf 85 | fs -40 | fs 85 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| read-side SNM, mean - 4 sigma (mV) | 132.8 | 106.7 | 147.9 | 132.1 | 112.0 | 78.0 | 155.9 | 131.3 | 112.1 | 82.9 |
-| write margin, mean - 4 sigma (mV) | 153.1 | 221.2 | 118.5 | 181.0 | 190.3 | 256.4 | 113.9 | 176.6 | 194.0 | 263.7 |
+{{MARGINROWS}}
 
 Each block's short bench also ran once at the specification's crossings (ss -40 C, ff 85 C, sf -40 C and
-fs 85 C at 0.85 V, and ff 85 C at 1.32 V): the column (cell, precharge, write driver, sense with a 15 us
-read against 15 leaking neighbours), `ctrl` with `rowdec` driving the extracted array, the array's
-leakage and one nominal bitcell's margins. All pass; the table is `doc/crossings.md`.
+fs 85 C at 0.85 V, ff 85 C at 1.32 V, and sf -40 C at 0.75 V), with inputs changing 0.05 ns after each
+rising edge: the column (cell, precharge, write driver, sense with a 15 us read against 15 leaking
+neighbours), `ctrl` with `rowdec` driving the extracted array, the array's leakage and one nominal bitcell's
+margins. All pass; the table is `doc/crossings.md`.
 
 Unmet and unbuilt items, each with its reason, stand in `signoff/pending`, which CI prints. The design
 notes (`doc/design-notes.md`) keep each failure met and its fix; `doc/design_review.rst` is the review
@@ -171,13 +138,14 @@ the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every 
 | `make layout` | draws the cells and tiles the array: `build/layout/array.gds` |
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn array |
 | `make layout-png` | redraws `doc/img/hdcell.png` and `doc/img/array.png` |
-| `make crossings` | each block's short bench at the five crossings, two runs at a time (about 20 minutes; not part of `make test`), writing `doc/crossings.md` |
+| `make crossings` | each block's short bench at the six crossings, two runs at a time (about 30 minutes; not part of `make test`), writing `doc/crossings.md` |
+| `make trip` | the replica detector's trip point against the pass gates' Vtn at the 30 points of row replica_trip (seconds) |
 | `make netlists` | rewrites the typed-out netlists, stimulus and start states from their generators |
-| `make model` | `model_check` at the typical corner: the block runs, the margin sweep, the model in Icarus and the whole-macro access transient (about 4 CPU minutes) |
+| `make model` | `model_check` at the typical corner: the block runs and whole-macro access transients at 1.2 and 0.85 V, the margin sweep and the model in Icarus (about 9 CPU minutes) |
 | `make bist` | the March C- self-test's bench on the model and its reset test, in Icarus |
 | `make flow` | the self-test through the kit's stock OpenROAD flow, with its slacks at the slow and fast corners (about 1.5 minutes on two threads) |
-| `make datasheet-runs` | the datasheet's runs: `shmoo` (15 `macro_rw` runs at sf over supply and temperature, about 19 CPU minutes each), `access-sweep` (30 `macro_access` runs), `model-runs` (`model_check` at the five corners) and `butterfly`; results in `doc/data/`, failures too |
-| `make plots` | draws `doc/img/{butterfly,shmoo,access,margins}.png` from those runs |
+| `make datasheet-runs` | the datasheet's runs: `shmoo` (18 `macro_rw` runs at sf, 0.65 to 1.00 V, -40 to 85 C, about 20 CPU minutes each), `fmax` (the highest clock at 0.85 V at ss and sf, -40 C, by bisection on a 5 MHz grid), `access-sweep` (30 `macro_access` runs), `model-runs` (`model_check` at the five corners) and `butterfly`; results in `doc/data/`, failures too |
+| `make plots` | draws `doc/img/{butterfly,shmoo,fmax,access,margins}.png` from those runs |
 
 ## Pins and cycle
 
@@ -198,18 +166,18 @@ drops the wordlines at once; a replica row follows them down, and only when its 
 WEN and OLE fall, then PCH_B, which starts the precharge and reopens the input latches. So no input
 change reaches the array while a wordline is up.
 
-A, D and WE must be stable from 0.30 ns before CLK rises (setup) to 0.50 ns after it (hold), at the
-pins, over the whole operating range. `macro_window` holds the inputs valid only over that window, with
-their complement outside it, at ss, -40 C, 0.85 V and at ff, 85 C, 1.32 V, and reads back both the word
-addressed and the word addressed before (rows setup_hold_slow and setup_hold_fast, 0 wrong bits, run C).
-All other macro benches launch A, D and WE at the stated hold, 0.50 ns after each rising edge.
+A, D and WE reach their latches through two stacked inverters whose devices are fingers of the latch-clock
+stages' own, so that both data edges reach the latches 1.45 to 1.64 times as late as the latches close, at
+the four corners checked from 0.75 to 1.32 V (design notes). An input may therefore change 0.05 ns after CLK rises, less than a kit
+flip-flop's fastest clock-to-output, and must be stable 2.0 ns before it (4.6 ns at the 0.75 V stretch
+supply), so that the row is decoded before WLEN rises. `macro_window` holds the inputs valid only over that
+window, with their complement outside it, at ss, -40 C, 0.85 V, at ff, 85 C, 1.32 V and at sf, -40 C, 0.75 V,
+and reads back both the word addressed and the word a late latch would have written (rows setup_hold_slow,
+setup_hold_fast and setup_hold_low). All other macro benches change A, D and WE 0.05 ns after each rising
+edge, and every input pin has the clock pin's driver and about its load, so the bench's times are the pins'
+to within about 0.1 ns (the window bench measures them).
 
-| timing (from CLK at the pin, 50 %) | ss -40 C 0.85 V | ss 1.08 V | ff 85 C 1.32 V |
-|---|---|---|---|
-| setup of A, D, WE before CLK rises (stated) | 0.30 ns | 0.30 ns | 0.30 ns |
-| hold of A, D, WE after CLK rises (stated) | 0.50 ns | 0.50 ns | 0.50 ns |
-| CLK to WLEN (`ctrl` with `rowdec`, crossings) | 0.70 ns | | 0.14 ns |
-| read access, last Q crossing (run C) | | 1.36 ns (-40 and 85 C) | |
+{{TIMINGTABLE}}
 
 ## Files
 
@@ -217,8 +185,8 @@ All other macro benches launch A, D and WE at the stated hold, 0.50 ns after eac
 |---|---|
 | `cells/` | one subcircuit a file: `hdcell`, `precharge`, `wdrv`, `sense` (hand-written); `rowdec` and `ctrl` (typed out by `cells/gen_rowdec.py` and `cells/gen_ctrl.py`, whose sizes and comments are hand-written); `array` and `sram16x16` (typed out by `cells/gen_netlists.py`) |
 | `layout/` | Magic scripts of the bitcell, tap and precharge cells and the tiling script; the rule script `check_rules.py`; `pictures.py` for the PNGs |
-| `benches/` | ngspice decks, one a bench; `macro_pins.inc` holds the drivers and loads they share; `*.pwl`, `*.expect` and `*.ic` are written by `benches/gen_stimulus.py`; `blocks/` holds the block benches and `crossings.py` runs them |
-| `measure/` | stimulus patterns, start states, read-back error count, access time, setup and hold window, keeper droop, control-block check, bitcell margins |
+| `benches/` | ngspice decks, one a bench; `macro_pins.inc` holds the drivers and loads they share; `*.pwl`, `*.expect` and `*.ic` are written by `benches/gen_stimulus.py`; `blocks/` holds the block benches (column, control, replica detector) and `crossings.py` runs them; `sweeps.py` and `plots.py` make the datasheet's runs and plots |
+| `measure/` | stimulus patterns, start states, read-back error count, access time, setup and hold window, keeper droop, control-block check, replica detector trip point, bitcell margins |
 | `tests/` | pytest of `measure/`, the layout rule script, the crossings table and the generated files; `faults/` holds the planted faults |
 | `signoff/` | the configurations (`sram16x16.toml`, `array.toml`), the locked limits and `pending` |
 | `model/` | the real-number model `sram16x16_model.sv`, its check `model_check.py` with the decks it fills in (`decks/`), its Icarus bench, and `params_tt.txt` (written by `model_check` at tt) |

@@ -1,0 +1,239 @@
+# sram16x16 — 16-word x 16-bit SRAM macro, IHP SG13G2 — datasheet
+
+sram16x16 (project customasymsram) is a synchronous 16-word by 16-bit static memory for the always-on data
+memory of a battery-powered microcontroller. It is built from `sg13_lv` transistors alone, runs from one supply
+of 0.85 to 1.32 V over -40 to 85 C, and needs no trim. Its bitcell is the half-differential 6T: it writes
+differentially through two wordlines (WL_rw and WL_w) and reads single-ended through the read-and-write pass
+gate alone, so its read side (wide pull-down, long pass gate) and its write side (minimum pull-down, long
+pull-up) are sized apart. A real-number SystemVerilog model and a March C- self-test in synthesisable
+SystemVerilog come with it.
+
+Every figure in this sheet names its source and its run:
+
+- **transistors, extracted**: the whole macro in ngspice 45, every block as `sg13_lv` PSP devices, the drawn
+  array as Magic extracts it (devices and wiring capacitance), the other blocks as their hand-written
+  netlists with stated wire loads, pins driven and loaded by kit standard cells;
+- **schematic**: a hand-written netlist alone (the bitcell's margins, the blocks that the model's
+  characterisation simulates);
+- **model**: `model/sram16x16_model.sv` with parameters that `model_check` measured at the same corner;
+- **logic**: the self-test in Icarus and through the kit's stock OpenROAD flow.
+
+- **Run I**: `.ci/run` (the whole of CI: unit tests, the layout rule script, `signoff run` of both
+  configurations) in a fresh clone of commit d34fd2c, empty HOME, 8 cores, 2026-12-25.
+- **Sweeps**: `make shmoo`, `make fmax`, `make access-sweep`, `make model-runs` and `make butterfly`,
+  2026-12-25, on commit d34fd2c; each point one `signoff sim` run recorded in `doc/data/` with its folder and
+  commit.
+- **Crossings**: `make crossings`, 2026-12-25 (`doc/crossings.md`).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | clock; the low phase precharges the bitlines, the high phase reads or writes |
+| WE | in | 1 writes D to word A; 0 reads word A to Q |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data; holds the last word read until the next read |
+| VDD, VSS | supply | 0.85 to 1.32 V |
+
+Drive the inputs from standard-cell outputs. The benches drive every pin with `sg13g2_buf_4` and give each
+input 10 fF of wire, about the CLK pin's own load, so that the inputs and the clock reach the pins with the
+same delay. Each Q drives one standard-cell input and about 10 fF of wire (the benches' load).
+
+## Cycle
+
+```
+                   rising edge: capture               falling edge
+                   v                                  v
+CLK      __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾
+A,D,WE   xxx=====valid=====xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx===
+            |<--setup--->||<- hold
+PCH_B    __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
+WL_rw    ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________
+Q        ==== last word read ====X========= word read, held ================
+                   |<-t_access->|
+```
+x: don't care. PCH_B high is the end of the precharge; it falls again once the wordlines are down.
+
+A, D and WE are captured when CLK rises. Each input reaches its latch through a short delay that lags the
+latch's close at every corner, so an input may change as soon as 0.05 ns after the edge (a kit flip-flop's
+fastest clock-to-output is about 0.09 ns), and must therefore arrive earlier before it. While CLK is low the
+bitlines are precharged and the input latches are transparent. When CLK rises the latches close and the
+addressed row's read-write wordline rises (and, in a write, its write wordline and the write drivers). A
+read discharges BL_rw where the cell stores 1, and Q follows through the output latch, which holds it after
+the cycle. When CLK falls the wordlines fall at once; a replica row follows them down, and only when its far
+end is below the pass gates' threshold do the write drivers and the output latch close and the precharge
+start. A write and a read each take one cycle; a read's Q is valid t_access after the rising edge and may be
+sampled at the next rising edge.
+
+## Operating conditions
+
+| quantity | min | max | unit |
+|---|---|---|---|
+| VDD | 0.85 | 1.32 | V |
+| temperature | -40 | 85 | C |
+| clock, VDD from 1.08 V | | 100 | MHz |
+| clock, VDD from 0.85 V | | 20 | MHz |
+
+The clocks are those at which the checkerboard rows ran (100 MHz at each corner's own supply of 1.08 to
+1.32 V, 20 MHz at 0.85 V), with a half-cycle high phase. At 0.85 V, -40 C the checkerboard also passes at
+{{FMAX}} (the map below). 0.75 V at 10 MHz is a stretch condition: the checkerboard passes there at every
+corner (run I), but it is outside the range this sheet guarantees.
+
+## Setup and hold
+
+| timing at the pins, from CLK 50 % | 0.85 to 1.32 V | 0.75 V (stretch) | how it was shown |
+|---|---|---|---|
+| setup of A, D, WE before CLK rises | 2.0 ns | 4.6 ns | the far-end wordline rises no later than with inputs settled long before: within 25 ps at ss, -40 C, 0.85 V (2.0 ns) and at ss, -40 C, 0.75 V (4.6 ns), control bench, design runs |
+| hold of A, D, WE after CLK rises | 0.05 ns | 0.05 ns | see below |
+
+`macro_window` holds the inputs valid only over the stated window, with their complement outside it, at
+ss, -40 C, 0.85 V, 20 MHz, at ff, 85 C, 1.32 V, 100 MHz and at sf, -40 C, 0.75 V, 10 MHz, and reads back
+both the words addressed and the words a late latch would have written: {{WIN}} (rows setup_hold_slow,
+setup_hold_fast and setup_hold_low, run I). The window that the bench gives at the pins is held to the stated
+setup and to 0.05 ns of hold by the pin rows ({{PINS}}). Every other macro bench changes its inputs 0.05 ns
+after each rising edge, so every checkerboard row also runs at the stated hold. The control block alone
+passes at every crossing with the same 0.05 ns hold, sf, -40 C, 0.75 V included (`doc/crossings.md`). Over 11
+fixed-seed mismatch samples of `ctrl` (924 latch edges each at sf, -40 C, 0.75 V and at ff, 85 C, 1.32 V;
+design runs) the delayed input reached its latch at least 75 ps after the close, and every latch kept its
+value.
+
+The setup is long because the same delay also holds the address back from the decoder: the row must be
+decoded before the wordline enable rises. A shorter setup still reads and writes right for a while, but the
+wordline rises late and the read access grows; the stated setup leaves it unchanged (design notes).
+
+## Characteristics
+
+Unless a row says otherwise: transistors, extracted array, run I. Limits are the specification's.
+
+**Function** — the checkerboard and its inverse written to all 16 words and read back (wrong bits):
+
+{{FUNC}}
+
+**Timing** — read access from CLK (50 %) to the last crossing of the slowest Q:
+
+{{TIMING}}
+
+**Power**:
+
+{{POWER}}
+
+**Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run I):
+
+{{MARGINS}}
+
+{{VMIN}}
+
+**Replica detector**: its trip point (the replica wordline's level where its output crosses VDD/2, DC) lies
+below the pass gates' Vtn (100 nA x W/L at 50 mV, the lower of PG_rw and PG_w) at every corner, both
+temperature ends and 0.75, 0.85 and 1.32 V: {{TRIP}} (row replica_trip, run I; `make trip`).
+
+**Self-test** (logic, run I): {{BIST}}
+
+## Curves
+
+![read-side butterfly](img/butterfly.png)
+
+{{BUTTERFLY}}
+
+![margins against supply](img/margins.png)
+
+Both margins, mean minus four sigma of 30 fixed-seed cells (seeds 11 to 40), against supply at each corner at
+its own temperature, with the straight lines that the model fits from 0.40 to 0.85 V and the supply `vmin`
+where the higher of the two reaches zero. The bars are the specification's limits at 0.85 V (30 and 50 mV,
+taken over 200 samples by the sign-off rows). Schematic bitcell, `make model-runs` (runs in
+`build/sweeps/model`, 2026-12-25; doc/data/model.csv).
+
+![access against supply](img/access.png)
+
+{{ACCESS}}
+
+![checkerboard pass/fail map](img/shmoo.png)
+
+{{SHMOO}}
+
+![highest clock at 0.85 V](img/fmax.png)
+
+{{FMAXTEXT}}
+
+![bitcell](img/hdcell.png) ![array](img/array.png)
+
+The bitcell is 3.90 x 1.44 um = 5.62 um2 under the kit's ordinary logic rules; the array with its tap rows and
+precharge row is 62.40 x 29.26 um (`layout/`, `make layout-png`).
+
+## The model
+
+`model/sram16x16_model.sv` is a real-number SystemVerilog model with the macro's pins and cycle, plus the
+supply as a real input:
+
+```systemverilog
+sram16x16_model u_mem (.CLK(clk), .WE(we), .A(a), .D(d), .Q(q), .VDD(vdd));   // vdd: real, volts
+// run with +sram_params=model/params_tt.txt (or the params.txt that model_check writes at a corner)
+```
+
+Its parameter file carries each delay, energy and leakage at two supplies of one corner, the corner's own
+(1.2 V at tt, 1.08 V at ss and sf, 1.32 V at ff and fs, at 100 MHz) and 0.85 V (at 20 MHz), both at the
+corner's temperature. At each rising edge the model takes them to the supply on its VDD input:
+
+- a delay by `1/t` linear in VDD, that is `t = k / (VDD - Vt)` with `k` and `Vt` set by the two points (at tt,
+  1.0 V, a whole-macro transient gave 1.2695 ns and the law 1.2359 ns, -2.6 %; a straight line in `t` gave
+  +18.9 %);
+- an energy by `E / VDD^2` linear in VDD, and a leakage by `log I` linear in VDD;
+- read access from the clock edge: for a Q bit that rises (the cell discharges BL_rw)
+  `t_read1 = t_clk_wl + t_bl + t_sense` (clock to wordline, wordline to BL_rw at the sense inverter's trip
+  point, trip point to Q), for a bit that falls (Q follows the output latch as it opens)
+  `t_read0 = t_clk_ole + t_ole_q`; `t_access = max(t_read1, t_read0)`;
+- energy a cycle: a read costs `e_read` plus `e_read_one` for each bit read as 1 and `e_q` for each Q bit that
+  changes, a write costs `e_write` (the mean of the two flip directions, so a write that flips no cell is
+  counted too high), and each D, A or WE pin that toggles adds `e_d`, `e_a` or `e_we`; the standby power is
+  `VDD x (256 x leak_per_bit + I_leak_periphery)`;
+- the read-side SNM and the write margin as straight lines of mean and sigma against supply, fitted from
+  0.40 to 0.85 V; `vmin_v` is the higher of the two supplies where mean - 4 sigma reaches zero. A read below
+  `vmin_v`, or where a delay law has no finite value, drives X on Q, and a write below `vmin_v` stores X in
+  the word, each with a message; `low_supply_fail` is 1 there.
+
+`model_check` (a command bench that signoff runs at every corner) simulates the blocks through the corner's
+header and netlist at both supplies: `ctrl` with `rowdec` driving the extracted array, with the sense stages
+on the bitlines (clock to wordline, clock to OLE, the read and both writes, each pin group's toggle, standby
+currents), one column in six cycles with `ctrl`'s own phase timing (bitline and sense delays, each taken to
+the threshold where the next stage switches, a read of 0, a read of 1, a Q change), DC runs for the sense
+inverter's trip point, and 30 fixed-seed mismatch bitcells at seven supplies for the margin fits. It writes
+the parameter file, runs the model in Icarus at both supplies and half-way between, and compares the model's
+read access with whole-macro transients that it runs itself at both supplies (never its block runs):
+`access_error_pct` at the corner's supply and `access_error_085v_pct` at 0.85 V, each held to 15 % at every
+corner ({{MODELERR}}, run I). Its energy a cycle of the `macro_idd` pattern at tt, 1.2 V, 100 MHz is
+{{MODELE}}.
+
+The model's floor is the cell's: {{MODELFLOOR}}
+
+## The March C- self-test
+
+`rtl/bist_marchcm.sv` (module `bist_marchcm`) runs March C- over the 16 words — up w0; up r0 w1; up r1 w0;
+down r0 w1; down r1 w0; down r0 — once with a solid background (0x0000 and its inverse) and once with a
+checkerboard (0x5555 on even words, 0xAAAA on odd words, and the inverse), 320 operations in all. It drives
+A, D and WE from registers on the macro clock's rising edge, as the microcontroller does, and compares a
+read's Q at the next rising edge. With the macro's hold of 0.05 ns, the flip-flops that drive A, D and WE need
+no hold buffers.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | the macro's clock |
+| rst_n | in | synchronous reset, active low |
+| start | in | starts a test while `busy` is 0 |
+| cpu_a, cpu_d, cpu_we | in | the microcontroller's A, D, WE, passed to the macro while no test step is on the pins |
+| sram_a, sram_d, sram_we | out | to the macro's A, D, WE |
+| sram_q | in | from the macro's Q |
+| busy | out | 1 from start until the last read is compared |
+| done | out | 1 once the test has ended (321 rising edges after start) |
+| pass | out | done and no read failed |
+| fail_map[15:0] | out | bit a is 1 when a read of word a failed, over both backgrounds |
+
+A microcontroller write during the test is dropped, because the test overwrites every word; save what the
+memory holds first. The timing constraints (`flow/constraint.sdc`) take the macro's CLK from the clk port,
+ahead of this block's clock tree.
+
+## Open items
+
+These stand in `signoff/pending`, which CI prints, each with its reason and its best figure:
+
+{{OPEN}}
