@@ -83,7 +83,7 @@ flow:
 	signoff sim signoff/sram16x16.toml bist_flow --corner tt --out build/bist/flow
 
 # the datasheet's runs (not part of test, and CI does not run them; results recorded in doc/data, failures too):
-# shmoo, 18 macro_rw runs at sf over supply (0.65 to 1.00 V) and temperature, about 19 CPU min each;
+# shmoo, 21 macro_rw runs at sf over supply (0.60 to 1.00 V) and temperature, about 20 CPU min each alone;
 # fmax, the highest clock at 0.85 V at ss and sf, -40 C, bisected to 5 MHz: about 8 macro_rw runs, two at a time;
 # access-sweep, 30 macro_access runs, about 2 CPU min each; model-runs, model_check at the five corners;
 # butterfly, the bitcell's butterfly at ff, 85 C, 0.85 V, nominal and 30 mismatch samples

@@ -2,7 +2,7 @@
 """Datasheet sweeps: the checkerboard pass/fail map, the highest clock and read access against supply
 
     python3 benches/sweeps.py shmoo       macro_rw (checkerboard and inverse, 16 words, 20 MHz) at the sf corner
-                                          over supply (0.65 to 1.00 V) and temperature: doc/data/shmoo.csv (make shmoo)
+                                          over supply (0.60 to 1.00 V) and temperature: doc/data/shmoo.csv (make shmoo)
     python3 benches/sweeps.py fmax        macro_rw at 0.85 V, ss and sf at -40 C: the highest clock that passes,
                                           by bisection: doc/data/fmax.csv (make fmax)
     python3 benches/sweeps.py access      macro_access over supply at each corner's own temperature (and ss at
@@ -10,6 +10,7 @@
     python3 benches/sweeps.py model       model_check at each corner's own supply and temperature:
                                           doc/data/model.csv, and the margin sweeps of doc/img/margins.png
     python3 benches/sweeps.py SWEEP --table    write the CSV again from the runs already in build/sweeps/SWEEP
+    python3 benches/sweeps.py SWEEP --keep     run only the points that have no run in build/sweeps/SWEEP yet
     python3 benches/sweeps.py fmax --corner ss --clock 60e6    one fmax point alone, no search
 
 Each point is one `signoff sim` run of the bench, nominal devices, extracted array, into
@@ -18,7 +19,9 @@ point, failures and stopped runs too, with the run folder, its date and the comm
 1 when a point has no figure (a stopped simulation or a missing figure), or when the fmax search ends at a corner
 without a pass and a fail above it 5 MHz apart: the table records it, and says why.
 
-The shmoo runs at sf, the corner of the weakest write margin (sf, -40 C) and of the 0.75 V failures of run C.
+The shmoo runs at sf, the corner of the weakest write margin (sf, -40 C) and of the 0.75 V failures of run C,
+down to 0.60 V, the model's supply floor for the cell there (mean minus four sigma of its weaker margin at zero),
+so that the map shows whether the periphery or the cell sets the macro's floor.
 
 The fmax search bisects the clock on a 5 MHz grid between the specification's 20 MHz at 0.85 V and the 100 MHz
 that the macro runs at from 1.08 V. Each round runs one clock a corner, both corners side by side, so the bracket
@@ -52,7 +55,8 @@ AT_ONCE = 3
 SWEEPS = {
     # name: (bench, figure, [(process, temp, vdd, fclk), ...])
     "shmoo": ("macro_rw", "errors",
-              [("sf", temp, vdd, 20e6) for temp in (-40, 27, 85) for vdd in (0.65, 0.70, 0.75, 0.80, 0.85, 1.00)]),
+              [("sf", temp, vdd, 20e6) for temp in (-40, 27, 85)
+               for vdd in (0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 1.00)]),
     # 20 MHz, the clock that the specification sets at 0.85 V: at 100 MHz a read at ss, -40 C, 0.85 V did
     # not reach Q (Q0 did not switch; the cause was not analysed), so one clock of 20 MHz serves every supply
     "access": ("macro_access", "t_access_ns",
@@ -334,6 +338,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet sweeps over supply, temperature and clock.")
     parser.add_argument("sweep", choices=sorted(SWEEPS))
     parser.add_argument("--table", action="store_true", help="only write the CSV from the runs already made")
+    parser.add_argument("--keep", action="store_true",
+                        help="keep the runs already made and run only the points without one (not fmax)")
     parser.add_argument("--at-once", type=int, default=AT_ONCE, help=f"runs side by side (default {AT_ONCE})")
     parser.add_argument("--corner", choices=[corner[0] for corner in FMAX_CORNERS], action="append",
                         help="fmax: this corner only (repeat for more)")
@@ -343,6 +349,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.sweep != "fmax" and (args.corner or args.clock):
         parser.error("--corner and --clock are for fmax")
+    if args.keep and (args.sweep == "fmax" or args.table):
+        parser.error("--keep is for a sweep that runs its points (fmax keeps its runs anyway)")
     if args.clock is not None and not (args.clock > 0 and args.corner and len(args.corner) == 1):
         parser.error("--clock needs a clock above 0 and exactly one --corner")
     folder = args.runs / args.sweep
@@ -355,7 +363,11 @@ def main(argv=None):
     elif not args.table and args.sweep == "fmax":
         search_fmax(corners, folder, args.at_once)
     elif not args.table:
-        run_points(args.sweep, SWEEPS[args.sweep][2], folder, args.at_once)
+        points = SWEEPS[args.sweep][2]
+        if args.keep:
+            points = [point for point in points
+                      if not (folder / point_name(args.sweep, point) / "point.txt").is_file()]
+        run_points(args.sweep, points, folder, args.at_once)
 
     # table
     points = fmax_points(folder) if args.sweep == "fmax" else SWEEPS[args.sweep][2]

@@ -36,26 +36,30 @@ def legend(artist):
     return [text.get_text() for text in artist.get_legend().get_texts()]
 
 
-def test_shmoo_draws_the_0v65_column_even_before_it_is_run(folders):
-    # the table as recorded before the 0.65 V points: their cells are drawn, as not run
-    rows = [row("sf", temp, vdd, 20e6, "0", "pass") for temp in (-40, 27, 85) for vdd in (0.70, 0.75, 0.80, 0.85, 1.0)]
+def test_shmoo_draws_the_0v60_column_even_before_it_is_run(folders):
+    # the table as recorded before the 0.60 V points: their cells are drawn, as not run
+    rows = [row("sf", temp, vdd, 20e6, "0", "pass") for temp in (-40, 27, 85)
+            for vdd in (0.65, 0.70, 0.75, 0.80, 0.85, 1.0)]
     sweeps.write_csv("shmoo", rows, folders / "data" / "shmoo.csv")
     fig = plots.shmoo(folders / "shmoo.png")
     ax = fig.axes[0]
-    assert [tick.get_text() for tick in ax.get_xticklabels()] == ["0.65", "0.70", "0.75", "0.80", "0.85", "1.00"]
+    assert [tick.get_text() for tick in ax.get_xticklabels()] == ["0.60", "0.65", "0.70", "0.75", "0.80", "0.85",
+                                                                  "1.00"]
     assert [tick.get_text() for tick in ax.get_yticklabels()] == ["-40 C", "27 C", "85 C"]
-    assert texts(ax).count("not run") == 3 and texts(ax).count("pass") == 15
+    assert texts(ax).count("not run") == 3 and texts(ax).count("pass") == 18
     assert "sf, 20 MHz" in ax.get_title()
 
 
-def test_shmoo_cells_of_the_0v65_column(folders):
-    rows = [row("sf", temp, vdd, 20e6, "0", "pass") for temp in (-40, 27, 85) for vdd in (0.70, 0.75, 0.80, 0.85, 1.0)]
-    rows += [row("sf", -40, 0.65, 20e6, "256", "fail, 256 wrong bits"),
-             row("sf", 27, 0.65, 20e6, "nan", "stopped at 812 ns: Timestep too small"),
-             row("sf", 85, 0.65, 20e6, "nan", "timed out after 30 minutes")]
+def test_shmoo_cells_of_the_0v60_column(folders):
+    rows = [row("sf", temp, vdd, 20e6, "0", "pass") for temp in (-40, 27, 85)
+            for vdd in (0.65, 0.70, 0.75, 0.80, 0.85, 1.0)]
+    rows += [row("sf", -40, 0.60, 20e6, "256", "fail, 256 wrong bits"),
+             row("sf", 27, 0.60, 20e6, "nan", "stopped at 812 ns: Timestep too small"),
+             row("sf", 85, 0.60, 20e6, "nan", "timed out after 30 minutes")]
     sweeps.write_csv("shmoo", rows, folders / "data" / "shmoo.csv")
     ax = plots.shmoo(folders / "shmoo.png").axes[0]
-    assert texts(ax)[:3] == ["256 bits", "no result", "no result"]  # column 0.65 V, from -40 C up
+    assert texts(ax)[:3] == ["256 bits", "no result", "no result"]  # column 0.60 V, from -40 C up
+    assert texts(ax)[3:6] == ["pass", "pass", "pass"]  # column 0.65 V
     assert (folders / "shmoo.png").stat().st_size > 0
 
 

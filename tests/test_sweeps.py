@@ -130,12 +130,24 @@ def test_table_round_trip_and_garbled_table(tmp_path, monkeypatch):
         plots.read_csv(tmp_path / "missing.csv")
 
 
-def test_shmoo_keeps_every_point_and_adds_0v65():
+def test_shmoo_keeps_every_point_and_reaches_0v60():
     points = sweeps.SWEEPS["shmoo"][2]
-    before = {("sf", temp, vdd, 20e6) for temp in (-40, 27, 85) for vdd in (0.70, 0.75, 0.80, 0.85, 1.00)}
+    before = {("sf", temp, vdd, 20e6) for temp in (-40, 27, 85) for vdd in (0.65, 0.70, 0.75, 0.80, 0.85, 1.00)}
     assert before <= set(points)
-    assert {point for point in points if point[2] == 0.65} == {("sf", temp, 0.65, 20e6) for temp in (-40, 27, 85)}
-    assert len(points) == 18 and len(set(points)) == 18
+    assert {point for point in points if point[2] == 0.60} == {("sf", temp, 0.60, 20e6) for temp in (-40, 27, 85)}
+    assert len(points) == 21 and len(set(points)) == 21
+
+
+def test_keep_runs_only_the_points_without_a_run(tmp_path, monkeypatch):
+    runs, ran = tmp_path / "runs", []
+    first, second = sweeps.SWEEPS["shmoo"][2][:2]
+    make_run(runs / "shmoo" / sweeps.point_name("shmoo", second), "macro_rw", post="errors = 0\n")
+    monkeypatch.setattr(sweeps, "simulate", lambda sweep, point, out: ran.append(point))
+    sweeps.main(["shmoo", "--keep", "--at-once", "1", "--runs", str(runs), "--csv", str(tmp_path / "s.csv")])
+    assert first in ran and second not in ran and len(ran) == len(sweeps.SWEEPS["shmoo"][2]) - 1
+    ran.clear()
+    sweeps.main(["shmoo", "--at-once", "1", "--runs", str(runs), "--csv", str(tmp_path / "s.csv")])
+    assert second in ran and len(ran) == len(sweeps.SWEEPS["shmoo"][2])
 
 
 def test_point_names():
@@ -270,6 +282,7 @@ def test_fmax_table_from_runs(tmp_path, monkeypatch):
 
 def test_arguments_that_make_no_sense_are_refused():
     for words in (["shmoo", "--clock", "40e6"], ["fmax", "--clock", "40e6"],
-                  ["fmax", "--clock", "-1", "--corner", "ss"], ["fmax", "--corner", "tt"]):
+                  ["fmax", "--clock", "-1", "--corner", "ss"], ["fmax", "--corner", "tt"],
+                  ["fmax", "--keep"], ["shmoo", "--keep", "--table"]):
         with pytest.raises(SystemExit):
             sweeps.main(words)

@@ -144,7 +144,7 @@ the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every 
 | `make model` | `model_check` at the typical corner: the block runs and whole-macro access transients at 1.2 and 0.85 V, the margin sweep and the model in Icarus (about 9 CPU minutes) |
 | `make bist` | the March C- self-test's bench on the model and its reset test, in Icarus |
 | `make flow` | the self-test through the kit's stock OpenROAD flow, with its slacks at the slow and fast corners (about 1.5 minutes on two threads) |
-| `make datasheet-runs` | the datasheet's runs: `shmoo` (18 `macro_rw` runs at sf, 0.65 to 1.00 V, -40 to 85 C, about 20 CPU minutes each), `fmax` (the highest clock at 0.85 V at ss and sf, -40 C, by bisection on a 5 MHz grid), `access-sweep` (30 `macro_access` runs), `model-runs` (`model_check` at the five corners) and `butterfly`; results in `doc/data/`, failures too |
+| `make datasheet-runs` | the datasheet's runs: `shmoo` (21 `macro_rw` runs at sf, 0.60 to 1.00 V, -40 to 85 C, about 20 CPU minutes each), `fmax` (the highest clock at 0.85 V at ss and sf, -40 C, by bisection on a 5 MHz grid), `access-sweep` (30 `macro_access` runs), `model-runs` (`model_check` at the five corners) and `butterfly`; results in `doc/data/`, failures too |
 | `make plots` | draws `doc/img/{butterfly,shmoo,fmax,access,margins}.png` from those runs |
 
 ## Pins and cycle
