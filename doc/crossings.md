@@ -18,27 +18,27 @@ the whole signoff sim (extraction, ngspice and post script).
 
 | Block bench | Crossing | Result | Run |
 |---|---|---|---|
-| block_control | ss, -40 C, 0.85 V, 20 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.6994, t_clk_wl_ns 1.385, pch_wl_gap_ns 1.003, wl_pch_gap_ns 3.883, enable_gap_ns 2.979, wl_glitch_mv 43.2 | block_control_ss_m40c_0v85/ss_fclk_20000000.0_temp_-40.0_vdd_0.85, 2026-12-25 06:43, 7.00 CPU min |
-| block_control | ff, 85 C, 0.85 V, 20 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.3242, t_clk_wl_ns 0.6158, pch_wl_gap_ns 0.438, wl_pch_gap_ns 2.093, enable_gap_ns 1.692, wl_glitch_mv 58.7 | block_control_ff_85c_0v85/ff_fclk_20000000.0_temp_85.0_vdd_0.85, 2026-12-25 06:41, 5.89 CPU min |
-| block_control | sf, -40 C, 0.85 V, 20 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.4913, t_clk_wl_ns 0.9552, pch_wl_gap_ns 0.6971, wl_pch_gap_ns 2.761, enable_gap_ns 2.065, wl_glitch_mv 61.2 | block_control_sf_m40c_0v85/sf_fclk_20000000.0_temp_-40.0_vdd_0.85, 2026-12-25 06:42, 6.61 CPU min |
-| block_control | fs, 85 C, 0.85 V, 20 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.4515, t_clk_wl_ns 0.8707, pch_wl_gap_ns 0.6131, wl_pch_gap_ns 2.896, enable_gap_ns 2.385, wl_glitch_mv 42.2 | block_control_fs_85c_0v85/fs_fclk_20000000.0_temp_85.0_vdd_0.85, 2026-12-25 06:47, 5.48 CPU min |
-| block_control | ff, 85 C, 1.32 V, 100 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.1398, t_clk_wl_ns 0.2638, pch_wl_gap_ns 0.1683, wl_pch_gap_ns 0.9198, enable_gap_ns 0.7597, wl_glitch_mv 97.8 | block_control_ff_85c_1v32/ff_fclk_100000000.0_temp_85.0_vdd_1.32, 2026-12-25 06:48, 5.38 CPU min |
-| block_control | sf, -40 C, 0.75 V, 10 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.8316, t_clk_wl_ns 1.64, pch_wl_gap_ns 1.237, wl_pch_gap_ns 4.563, enable_gap_ns 3.273, wl_glitch_mv 58.7 | block_control_sf_m40c_0v75/sf_fclk_10000000.0_temp_-40.0_vdd_0.75, 2026-12-25 06:48, 5.83 CPU min |
-| block_column | ss, -40 C, 0.85 V, 20 MHz | PASS: errors 0, write1_ns 0.789, write0_ns 0.9432, bl_low_mv 0.004705, pch_ns 1.443, pch_restore_pct 100, read1_ns 2.006, read0_ns 0.7928, q_high_pct 100, q_low_pct 7.305e-07, blrw_droop_mv 1.514, read_bump_mv 61.65 | block_column_ss_m40c_0v85/ss_fclk_20000000.0_temp_-40.0_vdd_0.85, 2026-12-25 06:47, 0.19 CPU min |
-| block_column | ff, 85 C, 0.85 V, 20 MHz | PASS: errors 0, write1_ns 0.3028, write0_ns 0.3682, bl_low_mv 0.03524, pch_ns 0.6757, pch_restore_pct 99.99, read1_ns 0.7572, read0_ns 0.3039, q_high_pct 100, q_low_pct 0.001009, blrw_droop_mv 2.275, read_bump_mv 86.94 | block_column_ff_85c_0v85/ff_fclk_20000000.0_temp_85.0_vdd_0.85, 2026-12-25 06:47, 0.19 CPU min |
-| block_column | sf, -40 C, 0.85 V, 20 MHz | PASS: errors 0, write1_ns 0.7472, write0_ns 0.8165, bl_low_mv 0.004511, pch_ns 0.7863, pch_restore_pct 100, read1_ns 1.401, read0_ns 0.526, q_high_pct 100, q_low_pct 4.921e-06, blrw_droop_mv 1.66, read_bump_mv 68.95 | block_column_sf_m40c_0v85/sf_fclk_20000000.0_temp_-40.0_vdd_0.85, 2026-12-25 06:48, 0.18 CPU min |
-| block_column | fs, 85 C, 0.85 V, 20 MHz | PASS: errors 0, write1_ns 0.324, write0_ns 0.4448, bl_low_mv 0.01489, pch_ns 1.104, pch_restore_pct 99.99, read1_ns 1.049, read0_ns 0.4295, q_high_pct 100, q_low_pct 5.329e-05, blrw_droop_mv 1.54, read_bump_mv 76.53 | block_column_fs_85c_0v85/fs_fclk_20000000.0_temp_85.0_vdd_0.85, 2026-12-25 06:48, 0.18 CPU min |
-| block_column | ff, 85 C, 1.32 V, 100 MHz | PASS: errors 0, write1_ns 0.1186, write0_ns 0.1428, bl_low_mv 0.03317, pch_ns 0.3356, pch_restore_pct 99.99, read1_ns 0.3112, read0_ns 0.126, q_high_pct 100, q_low_pct 0.0005041, blrw_droop_mv 1.839, read_bump_mv 144.1 | block_column_ff_85c_1v32/ff_fclk_100000000.0_temp_85.0_vdd_1.32, 2026-12-25 06:48, 0.16 CPU min |
-| block_column | sf, -40 C, 0.75 V, 10 MHz | PASS: errors 0, write1_ns 1.607, write0_ns 1.629, bl_low_mv 0.003782, pch_ns 1.191, pch_restore_pct 100, read1_ns 2.568, read0_ns 0.9136, q_high_pct 100, q_low_pct 6.76e-06, blrw_droop_mv 1.427, read_bump_mv 59.1 | block_column_sf_m40c_0v75/sf_fclk_10000000.0_temp_-40.0_vdd_0.75, 2026-12-25 06:48, 0.16 CPU min |
-| array_leakage | ss, -40 C, 0.85 V | PASS: leak_all0_na_per_bit 0.0002367, leak_all1_na_per_bit 0.0003055, leak_na_per_bit 0.0003055 | array_leakage_ss_m40c_0v85/ss_temp_-40.0_vdd_0.85, 2026-12-25 06:48, 0.26 CPU min |
-| array_leakage | ff, 85 C, 0.85 V | PASS: leak_all0_na_per_bit 1.286, leak_all1_na_per_bit 1.276, leak_na_per_bit 1.286 | array_leakage_ff_85c_0v85/ff_temp_85.0_vdd_0.85, 2026-12-25 06:48, 0.26 CPU min |
-| array_leakage | sf, -40 C, 0.85 V | PASS: leak_all0_na_per_bit 0.001133, leak_all1_na_per_bit 0.001033, leak_na_per_bit 0.001133 | array_leakage_sf_m40c_0v85/sf_temp_-40.0_vdd_0.85, 2026-12-25 06:48, 0.26 CPU min |
-| array_leakage | fs, 85 C, 0.85 V | PASS: leak_all0_na_per_bit 0.4259, leak_all1_na_per_bit 0.4235, leak_na_per_bit 0.4259 | array_leakage_fs_85c_0v85/fs_temp_85.0_vdd_0.85, 2026-12-25 06:48, 0.27 CPU min |
-| array_leakage | ff, 85 C, 1.32 V | PASS: leak_all0_na_per_bit 1.639, leak_all1_na_per_bit 1.669, leak_na_per_bit 1.669 | array_leakage_ff_85c_1v32/ff_temp_85.0_vdd_1.32, 2026-12-25 06:49, 0.29 CPU min |
-| array_leakage | sf, -40 C, 0.75 V | PASS: leak_all0_na_per_bit 0.0007731, leak_all1_na_per_bit 0.0006289, leak_na_per_bit 0.0007731 | array_leakage_sf_m40c_0v75/sf_temp_-40.0_vdd_0.75, 2026-12-25 06:49, 0.28 CPU min |
-| cell_margins | ss, -40 C, 0.85 V | PASS: rsnm_mv 205.7, wm_mv 188.8 | cell_margins_ss_m40c_0v85/ss_temp_-40.0_vdd_0.85, 2026-12-25 06:48, 0.03 CPU min |
-| cell_margins | ff, 85 C, 0.85 V | PASS: rsnm_mv 145.5, wm_mv 328.2 | cell_margins_ff_85c_0v85/ff_temp_85.0_vdd_0.85, 2026-12-25 06:48, 0.02 CPU min |
-| cell_margins | sf, -40 C, 0.85 V | PASS: rsnm_mv 216.3, wm_mv 182 | cell_margins_sf_m40c_0v85/sf_temp_-40.0_vdd_0.85, 2026-12-25 06:48, 0.02 CPU min |
-| cell_margins | fs, 85 C, 0.85 V | PASS: rsnm_mv 146.9, wm_mv 335 | cell_margins_fs_85c_0v85/fs_temp_85.0_vdd_0.85, 2026-12-25 06:49, 0.03 CPU min |
-| cell_margins | ff, 85 C, 1.32 V | PASS: rsnm_mv 182.3, wm_mv 641.8 | cell_margins_ff_85c_1v32/ff_temp_85.0_vdd_1.32, 2026-12-25 06:49, 0.03 CPU min |
-| cell_margins | sf, -40 C, 0.75 V | PASS: rsnm_mv 191.8, wm_mv 127.6 | cell_margins_sf_m40c_0v75/sf_temp_-40.0_vdd_0.75, 2026-12-25 06:49, 0.02 CPU min |
+| block_control | ss, -40 C, 0.85 V, 20 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.6994, t_clk_wl_ns 1.385, pch_wl_gap_ns 1.003, wl_pch_gap_ns 3.883, enable_gap_ns 2.979, wl_glitch_mv 43.2 | block_control_ss_m40c_0v85/ss_fclk_20000000.0_temp_-40.0_vdd_0.85, 2026-12-25 16:59, 11.92 CPU min |
+| block_control | ff, 85 C, 0.85 V, 20 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.3242, t_clk_wl_ns 0.6158, pch_wl_gap_ns 0.438, wl_pch_gap_ns 2.093, enable_gap_ns 1.692, wl_glitch_mv 58.7 | block_control_ff_85c_0v85/ff_fclk_20000000.0_temp_85.0_vdd_0.85, 2026-12-25 16:59, 11.81 CPU min |
+| block_control | sf, -40 C, 0.85 V, 20 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.4913, t_clk_wl_ns 0.9552, pch_wl_gap_ns 0.6971, wl_pch_gap_ns 2.761, enable_gap_ns 2.065, wl_glitch_mv 61.2 | block_control_sf_m40c_0v85/sf_fclk_20000000.0_temp_-40.0_vdd_0.85, 2026-12-25 17:10, 11.34 CPU min |
+| block_control | fs, 85 C, 0.85 V, 20 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.4515, t_clk_wl_ns 0.8707, pch_wl_gap_ns 0.6131, wl_pch_gap_ns 2.896, enable_gap_ns 2.385, wl_glitch_mv 42.2 | block_control_fs_85c_0v85/fs_fclk_20000000.0_temp_85.0_vdd_0.85, 2026-12-25 17:09, 10.20 CPU min |
+| block_control | ff, 85 C, 1.32 V, 100 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.1398, t_clk_wl_ns 0.2638, pch_wl_gap_ns 0.1683, wl_pch_gap_ns 0.9198, enable_gap_ns 0.7597, wl_glitch_mv 97.8 | block_control_ff_85c_1v32/ff_fclk_100000000.0_temp_85.0_vdd_1.32, 2026-12-25 17:18, 8.78 CPU min |
+| block_control | sf, -40 C, 0.75 V, 10 MHz | PASS: errors 0, wl_errors 0, enable_errors 0, data_errors 0, order_errors 0, t_clk_wlen_ns 0.8316, t_clk_wl_ns 1.64, pch_wl_gap_ns 1.237, wl_pch_gap_ns 4.563, enable_gap_ns 3.273, wl_glitch_mv 58.7 | block_control_sf_m40c_0v75/sf_fclk_10000000.0_temp_-40.0_vdd_0.75, 2026-12-25 17:20, 9.91 CPU min |
+| block_column | ss, -40 C, 0.85 V, 20 MHz | PASS: errors 0, write1_ns 0.789, write0_ns 0.9432, bl_low_mv 0.004705, pch_ns 1.443, pch_restore_pct 100, read1_ns 2.006, read0_ns 0.7928, q_high_pct 100, q_low_pct 7.305e-07, blrw_droop_mv 1.514, read_bump_mv 61.65 | block_column_ss_m40c_0v85/ss_fclk_20000000.0_temp_-40.0_vdd_0.85, 2026-12-25 17:18, 0.30 CPU min |
+| block_column | ff, 85 C, 0.85 V, 20 MHz | PASS: errors 0, write1_ns 0.3028, write0_ns 0.3682, bl_low_mv 0.03524, pch_ns 0.6757, pch_restore_pct 99.99, read1_ns 0.7572, read0_ns 0.3039, q_high_pct 100, q_low_pct 0.001009, blrw_droop_mv 2.275, read_bump_mv 86.94 | block_column_ff_85c_0v85/ff_fclk_20000000.0_temp_85.0_vdd_0.85, 2026-12-25 17:18, 0.32 CPU min |
+| block_column | sf, -40 C, 0.85 V, 20 MHz | PASS: errors 0, write1_ns 0.7472, write0_ns 0.8165, bl_low_mv 0.004511, pch_ns 0.7863, pch_restore_pct 100, read1_ns 1.401, read0_ns 0.526, q_high_pct 100, q_low_pct 4.921e-06, blrw_droop_mv 1.66, read_bump_mv 68.95 | block_column_sf_m40c_0v85/sf_fclk_20000000.0_temp_-40.0_vdd_0.85, 2026-12-25 17:19, 0.34 CPU min |
+| block_column | fs, 85 C, 0.85 V, 20 MHz | PASS: errors 0, write1_ns 0.324, write0_ns 0.4448, bl_low_mv 0.01489, pch_ns 1.104, pch_restore_pct 99.99, read1_ns 1.049, read0_ns 0.4295, q_high_pct 100, q_low_pct 5.329e-05, blrw_droop_mv 1.54, read_bump_mv 76.53 | block_column_fs_85c_0v85/fs_fclk_20000000.0_temp_85.0_vdd_0.85, 2026-12-25 17:19, 0.33 CPU min |
+| block_column | ff, 85 C, 1.32 V, 100 MHz | PASS: errors 0, write1_ns 0.1186, write0_ns 0.1428, bl_low_mv 0.03317, pch_ns 0.3356, pch_restore_pct 99.99, read1_ns 0.3112, read0_ns 0.126, q_high_pct 100, q_low_pct 0.0005041, blrw_droop_mv 1.839, read_bump_mv 144.1 | block_column_ff_85c_1v32/ff_fclk_100000000.0_temp_85.0_vdd_1.32, 2026-12-25 17:19, 0.32 CPU min |
+| block_column | sf, -40 C, 0.75 V, 10 MHz | PASS: errors 0, write1_ns 1.607, write0_ns 1.629, bl_low_mv 0.003782, pch_ns 1.191, pch_restore_pct 100, read1_ns 2.568, read0_ns 0.9136, q_high_pct 100, q_low_pct 6.76e-06, blrw_droop_mv 1.427, read_bump_mv 59.1 | block_column_sf_m40c_0v75/sf_fclk_10000000.0_temp_-40.0_vdd_0.75, 2026-12-25 17:20, 0.31 CPU min |
+| array_leakage | ss, -40 C, 0.85 V | PASS: leak_all0_na_per_bit 0.0002367, leak_all1_na_per_bit 0.0003055, leak_na_per_bit 0.0003055 | array_leakage_ss_m40c_0v85/ss_temp_-40.0_vdd_0.85, 2026-12-25 17:20, 0.47 CPU min |
+| array_leakage | ff, 85 C, 0.85 V | PASS: leak_all0_na_per_bit 1.286, leak_all1_na_per_bit 1.276, leak_na_per_bit 1.286 | array_leakage_ff_85c_0v85/ff_temp_85.0_vdd_0.85, 2026-12-25 17:21, 0.47 CPU min |
+| array_leakage | sf, -40 C, 0.85 V | PASS: leak_all0_na_per_bit 0.001133, leak_all1_na_per_bit 0.001033, leak_na_per_bit 0.001133 | array_leakage_sf_m40c_0v85/sf_temp_-40.0_vdd_0.85, 2026-12-25 17:21, 0.44 CPU min |
+| array_leakage | fs, 85 C, 0.85 V | PASS: leak_all0_na_per_bit 0.4259, leak_all1_na_per_bit 0.4235, leak_na_per_bit 0.4259 | array_leakage_fs_85c_0v85/fs_temp_85.0_vdd_0.85, 2026-12-25 17:21, 0.49 CPU min |
+| array_leakage | ff, 85 C, 1.32 V | PASS: leak_all0_na_per_bit 1.639, leak_all1_na_per_bit 1.669, leak_na_per_bit 1.669 | array_leakage_ff_85c_1v32/ff_temp_85.0_vdd_1.32, 2026-12-25 17:21, 0.46 CPU min |
+| array_leakage | sf, -40 C, 0.75 V | PASS: leak_all0_na_per_bit 0.0007731, leak_all1_na_per_bit 0.0006289, leak_na_per_bit 0.0007731 | array_leakage_sf_m40c_0v75/sf_temp_-40.0_vdd_0.75, 2026-12-25 17:21, 0.47 CPU min |
+| cell_margins | ss, -40 C, 0.85 V | PASS: rsnm_mv 205.7, wm_mv 188.8 | cell_margins_ss_m40c_0v85/ss_temp_-40.0_vdd_0.85, 2026-12-25 17:21, 0.03 CPU min |
+| cell_margins | ff, 85 C, 0.85 V | PASS: rsnm_mv 145.5, wm_mv 328.2 | cell_margins_ff_85c_0v85/ff_temp_85.0_vdd_0.85, 2026-12-25 17:21, 0.03 CPU min |
+| cell_margins | sf, -40 C, 0.85 V | PASS: rsnm_mv 216.3, wm_mv 182 | cell_margins_sf_m40c_0v85/sf_temp_-40.0_vdd_0.85, 2026-12-25 17:21, 0.03 CPU min |
+| cell_margins | fs, 85 C, 0.85 V | PASS: rsnm_mv 146.9, wm_mv 335 | cell_margins_fs_85c_0v85/fs_temp_85.0_vdd_0.85, 2026-12-25 17:21, 0.03 CPU min |
+| cell_margins | ff, 85 C, 1.32 V | PASS: rsnm_mv 182.3, wm_mv 641.8 | cell_margins_ff_85c_1v32/ff_temp_85.0_vdd_1.32, 2026-12-25 17:21, 0.03 CPU min |
+| cell_margins | sf, -40 C, 0.75 V | PASS: rsnm_mv 191.8, wm_mv 127.6 | cell_margins_sf_m40c_0v75/sf_temp_-40.0_vdd_0.75, 2026-12-25 17:21, 0.03 CPU min |
