@@ -98,7 +98,7 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
        closed through a second transmission gate (21 in ``ctrl``, 16 in ``sense``); the replica detector
        without its feedback loop. The decks keep chgtol 1e-15, because tri-state and NAND stack nodes
        still float and stop the default (design notes)
-     - every macro row at every corner in CI's run H; ``macro_window`` at ss and sf, -40 C
+     - every macro row at every corner in CI's run K (README); ``macro_window`` at ss and sf, -40 C
      - latches and detector rebuilt; the default tolerance not reached, ``ci_time`` in
        ``signoff/pending``
    * - Closing the input latches from the pin clock needs 4 to 10 times the hold target at low supply

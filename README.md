@@ -36,15 +36,14 @@ The datasheet for users of the macro, its model and its self-test is `doc/datash
 
 Every figure below comes from a run named in its row:
 
-- **Run I**: `.ci/run` in a fresh clone of commit d34fd2c, empty HOME, 8 cores to itself, 2026-12-25:
-  {{RUNI}}
-- **Run H**: the same on commit 6c01866 (the same cells and decks, with the read-back script before its
-  last change and a 30-minute time-out on `macro_rw`) was stopped: the datasheet's sweeps shared its cores,
-  and ten `macro_rw` runs passed the time-out unfinished. The time-out is now 60 minutes, and no figure here
-  comes from run H.
-- **Crossings**: `make crossings`, 2026-12-25, table in `doc/crossings.md`.
+- **Run K**: `.ci/run` in a fresh clone of commit 8de3aef, empty HOME, 8 cores to itself, 2026-12-25:
+  327 unit tests passed, the layout rule script passed, `signoff run` ended SIGNOFF PASS on `array.toml`
+  and on `sram16x16.toml` (47 of 47 rows, 20 of 20 goals, 4 of 4 planted faults caught), in 135 min 51 s
+  and 917.6 CPU minutes (below: this host is slow).
+- **Crossings**: `make crossings`, 2026-12-25, on commit a81a908, table in `doc/crossings.md`.
 - **Sweeps**: `make shmoo`, `make fmax`, `make access-sweep`, `make model-runs` and `make butterfly`,
-  2026-12-25, recorded in `doc/data/` and drawn in the datasheet.
+  2026-12-25, on commits b3b8730 to a81a908 (the same cells, decks and measurement scripts as run K),
+  recorded in `doc/data/` and drawn in the datasheet.
 - **Design runs**: single benches while designing, named in `doc/design-notes.md`.
 
 "Transistors, extracted array" is the whole macro in ngspice, every block as `sg13_lv` PSP devices, with
@@ -52,13 +51,44 @@ the array as Magic extracts it from `build/layout/array.gds` (devices and wiring
 `rowdec`, `wdrv` and `sense` are still their hand-written netlists (`ctrl` with stated wire loads), and the pins
 are driven and loaded by kit standard cells. "Schematic" is a hand-written netlist alone.
 
-{{ROWS}}
+| row | limit | figure | from | run |
+|---|---|---|---|---|
+| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array | J |
+| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array | J |
+| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | J |
+| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | 0 at all ten points, fs -40 C included (met) | transistors, extracted array | J |
+| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | J |
+| access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.354 ns at -40 C, 1.348 ns at 85 C (met) | transistors, extracted array | J |
+| access_ss_3ns (stretch) | 3 ns | 1.354 ns (met) | transistors, extracted array | J |
+| read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | J |
+| write margin, mean - 4 sigma, 0.85 V, worst of ten points | 50 mV | 113.9 mV at sf -40 C (met) | schematic bitcell, 200 samples a point | J |
+| array_leakage: per bit, ff 1.32 V 85 C | 2 nA | 1.669 nA (met) | extracted array | J |
+| idd_100mhz: tt 1.2 V 27 C, alternating W/R | 200 uA | 120.1 uA (met; 110.8 uA before the periphery rebuild) | transistors, extracted array | J |
+| setup_hold_slow: inputs valid only over the stated setup and hold, ss 0.85 V -40 C 20 MHz | 0 | 0 (met) | transistors, extracted array | J |
+| setup_hold_fast: same, ff 1.32 V 85 C 100 MHz | 0 | 0 (met) | transistors, extracted array | J |
+| setup_hold_low: same, sf 0.75 V -40 C 10 MHz | 0 | 0 (met) | transistors, extracted array | J |
+| setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 2.0 / 0.05 ns | 1.893 / 0.046 ns (met) | transistors, extracted array | J |
+| setup_pins_fast / hold_pins_fast | 2.0 / 0.05 ns | 1.859 / 0.045 ns (met) | transistors, extracted array | J |
+| setup_pins_low / hold_pins_low | 4.6 / 0.05 ns | 4.568 / 0.045 ns (met) | transistors, extracted array | J |
+| keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.9 mV (ff) and 1.7 mV (fs) | transistors, extracted array | J |
+| replica_trip: pass gates' Vtn less the replica detector's trip point, every corner, -40 and 85 C, 0.75, 0.85 and 1.32 V | 0 mV | 36.1 mV at ff 85 C 1.32 V, least of 30 points (met) | schematic detector and pass gates | J |
+| model_access: model read access against a whole-macro transient at the same corner and supply | 15 % | 1.35 % tt, 1.93 % ss, 1.08 % ff, 1.51 % sf, 1.56 % fs (met) | model, against transistors with the extracted array | J |
+| model_access_085v: the same at 0.85 V, 20 MHz | 15 % | 1.72 % tt, 2.06 % ss, 1.21 % ff, 1.89 % sf, 1.91 % fs (met) | model, against transistors with the extracted array | J |
+| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | J |
+| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | J |
+| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | J |
+| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | J |
+| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | J |
 
-{{GAP}}
+The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run: the least gap is
+0.98 ns (ff, 1.32 V, 100 MHz) and 2.15 ns at 0.85 V (ff, -40 C) (`wl_pch_gap_ns`, run K). The margin goals
+per point (mean minus four sigma of 200 fixed-seed samples, run K; the cell is that of the earlier runs and
+its figures are unchanged):
 
 | point | tt -40 | tt 85 | ss -40 | ss 85 | ff -40 | ff 85 | sf -40 | sf 85 | fs -40 | fs 85 |
 |---|---|---|---|---|---|---|---|---|---|---|
-{{MARGINROWS}}
+| read-side SNM, mean - 4 sigma (mV) | 132.8 | 106.7 | 147.9 | 132.1 | 112.0 | 78.0 | 155.9 | 131.3 | 112.1 | 82.9 |
+| write margin, mean - 4 sigma (mV) | 153.1 | 221.2 | 118.5 | 181.0 | 190.3 | 256.4 | 113.9 | 176.6 | 194.0 | 263.7 |
 
 Each block's short bench also ran once at the specification's crossings (ss -40 C, ff 85 C, sf -40 C and
 fs 85 C at 0.85 V, ff 85 C at 1.32 V, and sf -40 C at 0.75 V), with inputs changing 0.05 ns after each
@@ -77,13 +107,14 @@ table with the state of each finding.
 `layout/hdcell.tcl` paints the cell in Magic under the kit's ordinary logic rules: 3.90 x 1.44 um =
 5.62 um2 against the plan's budget of 8 um2. `layout/array.tcl` mirrors and tiles it into the 16 x 16
 array with three tap rows and the precharge row (`layout/hdtap.tcl`, `layout/precharge.tcl`): the core is
-62.40 x 29.26 um = 1,826 um2 (signoff's `array.area_um2`, the drawn bounding box with the VSS bus on the left, is 1,910.9 um2, run E). The
+62.40 x 29.26 um = 1,826 um2 (signoff's `array.area_um2`, the drawn bounding box with the VSS bus on the left, is 1,910.9 um2, run K). The
 bitlines run vertically in Metal2, the wordlines horizontally in Metal3, VDD in Metal2 and VSS in Metal3;
-the cell file says why. Every n+ point outside a well is within 6.3 um of a substrate tie (run D; LU.b allows
+the cell file says why. Every n+ point outside a well is within 6.28 um of a substrate tie (run K; LU.b allows
 20 um), measured by `layout/check_rules.py` (`make rules`), which also measures the wide-line spacing
 rules that the kit's deck misses in two cases (design notes).
 
-Extracted wiring capacitance a line (run C's netlist), against the schematic estimates of the first cut:
+Extracted wiring capacitance a line (the sum of the capacitors that Magic extracts on each line, in run K's
+netlist `build/signoff/array/netlists/array.spice`), against the schematic estimates of the first cut:
 
 | line | estimate | extracted |
 |---|---|---|
@@ -94,34 +125,41 @@ Extracted wiring capacitance a line (run C's netlist), against the schematic est
 
 The wordlines carry three times their estimate (a 62.4 um row at minimum Metal3 pitch beside its pair
 and the VSS rail); the replica row in `ctrl` now loads its wordline with 24.5 fF, and the read access at
-ss, 1.08 V rose from 1.24 ns (the first cut's schematic array with estimated wires) to 1.36 ns.
+ss, 1.08 V rose from 1.24 ns (the first cut's schematic array with estimated wires) to 1.354 ns (run K).
 
 ### Simulation cost
 
-CPU seconds of ngspice's transient (its own `rusage`, run C, 7 runs sharing 8 cores, so about 20 ms a
-Newton iteration for the macro's 10,139 equations; a machine to itself is faster):
+CPU seconds of ngspice's analysis (its own `rusage`, run K, 8 runs to 8 cores; 34 ms a Newton iteration
+for the macro's equations at tt, 1.2 V), and the Newton iterations of `macro_rw` in thousands:
 
 | bench | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro_rw`, own supply, 100 MHz (66 cycles) | 1,315 | 1,390 | 1,257 | 1,338 | 1,327 |
-| `macro_rw`, 0.85 V, 20 MHz, -40 C | 1,333 | 1,645 | 1,472 | 1,553 | 479 (stops) |
-| `macro_rw`, 0.85 V, 20 MHz, 85 C | 1,303 | 1,547 | 1,444 | 1,448 | 1,459 |
-| `macro_rw`, 0.75 V, 10 MHz | 1,225 | 515 (stops) | 1,134 | 1,186 | 1,252 |
-| `macro_words`, 1.2 V, 100 MHz (34 cycles) | 608 | | | | |
-| `macro_idd`, 1.2 V, 100 MHz (11 cycles) | 205 | | | | |
-| `macro_access`, 1.08 V, -40 / 85 C (6 cycles) | | 116 / 114 | | | |
-| `macro_window` (7 cycles) | | 174 (-40 C, 0.85 V) | 163 (85 C, 1.32 V) | | |
-| `macro_keeper`, 1.32 V, 85 C (3 cycles, one 15 us high phase) | | | 63 | | 67 |
-| `cell_margins`, one sample (2,000 in all) | about 0.2 | | | | |
-| `model_check`, own supply and temperature (its ngspice and Icarus processes, run F) | 217 | 229 | 219 | 223 | 236 |
-| `bist_sim`, `bist_reset` (Icarus) and `bist_flow` (OpenROAD, two threads, about 80 s wall) | seconds; the flow 79 s on two threads, so at most 2.6 CPU min | | | | |
+| `macro_rw`, own supply, 100 MHz (66 cycles) | 2,271 (67.3k) | 2,434 (71.8k) | 2,129 (63.3k) | 2,386 (68.0k) | 2,210 (64.8k) |
+| `macro_rw`, 0.85 V, 20 MHz, -40 C | 2,282 (67.6k) | 2,410 (70.9k) | 2,179 (64.1k) | 2,329 (69.6k) | 2,140 (70.9k) |
+| `macro_rw`, 0.85 V, 20 MHz, 85 C | 2,288 (62.1k) | 2,159 (67.9k) | 1,944 (60.9k) | 2,025 (63.3k) | 1,964 (64.8k) |
+| `macro_rw`, 0.75 V, 10 MHz | 2,295 (66.1k) | 2,162 (72.8k) | 1,838 (58.6k) | 2,056 (67.7k) | 2,019 (66.7k) |
+| `macro_words`, 1.2 V, 100 MHz (34 cycles) | 988 | | | | |
+| `macro_idd`, 1.2 V, 100 MHz (11 cycles) | 357 | | | | |
+| `macro_access`, 1.08 V, -40 / 85 C (6 cycles) | | 210 / 179 | | | |
+| `macro_window` (7 cycles) | | 306 (-40 C, 0.85 V) | 304 (85 C, 1.32 V) | 301 (-40 C, 0.75 V) | |
+| `macro_keeper`, 1.32 V, 85 C (3 cycles, one 15 us high phase) | | | 97 | | 124 |
+| `cell_margins`, one sample (2,000 in all) | 0.4 (ngspice's user time, one sample run again alone after run K) | | | | |
+| `detector`, one DC sweep (30 in all) | 0.3 (the same) | | | | |
+| `model_check`, its ngspice and Icarus processes at both supplies (its own `model_check_cpu_s`) | 892 | 1,050 | 908 | 977 | 886 |
+| `bist_sim`, `bist_reset` (Icarus) and `bist_flow` (OpenROAD, two threads, about 80 s wall) | seconds; the flow at most 2.6 CPU min | | | | |
 
-The four planted faults of the macro rerun `rw_typical`, `rw_words`, `idd_100mhz` and `bist_bench` once
-each. Run F, the whole of CI in a fresh clone on 8 cores, took 87 minutes and 469 CPU minutes, so a
-2-core machine needs at least 235 minutes: CI does not fit two cores, and `ci_time` stands in
-`signoff/pending` with the levers measured (design notes). It was not timed on two cores. (Run C, the
-sign-off alone, took 93 minutes on 7 jobs and 445 CPU minutes; run D, the whole CI before the model and
-the self-test, 79 min 7 s and 439 CPU minutes.)
+The twenty `macro_rw` runs take 725 CPU minutes (31 to 41 each). The host of run K is slow: the design
+runs of the same deck (design notes) took about 20 ms a Newton iteration, and in the datasheet's sweeps on
+this host a `macro_rw` run nearly alone took 30 CPU minutes. At tt, 1.2 V, 100 MHz the rebuilt
+periphery needs 67,322 iterations and 17,687 time points with chgtol 1e-15, against 67,754 and 17,606 for
+the periphery before it (its deck then, with the same options; design notes). An intermediate cut of the
+rebuild took 43,911 iterations there at ngspice's default chgtol, which stops the transients at other
+corners. The four planted faults of the macro rerun
+`setup_hold_slow`, `rw_words`, `idd_100mhz` and `bist_bench` once each (895 s in run K, one after
+another). Run K, the whole of CI in a fresh clone on 8 cores, took 135 min 51 s and 917.6 CPU minutes: on
+this host CI does not fit 120 minutes even on 8 cores, and on two cores it would need at least 459 minutes;
+`ci_time` stands in `signoff/pending` with its three recorded attempts. No row, corner, temperature, sample
+or cycle was dropped.
 
 ## Use
 
@@ -177,7 +215,12 @@ setup_hold_fast and setup_hold_low). All other macro benches change A, D and WE 
 edge, and every input pin has the clock pin's driver and about its load, so the bench's times are the pins'
 to within about 0.1 ns (the window bench measures them).
 
-{{TIMINGTABLE}}
+| timing (from CLK at the pin, 50 %) | ss -40 C 0.85 V | ss 1.08 V | ff 85 C 1.32 V | 0.75 V (stretch) |
+|---|---|---|---|---|
+| setup of A, D, WE before CLK rises (stated) | 2.0 ns | 2.0 ns | 2.0 ns | 4.6 ns |
+| hold of A, D, WE after CLK rises (stated) | 0.05 ns | 0.05 ns | 0.05 ns | 0.05 ns |
+| CLK to WLEN (`ctrl` with `rowdec`, crossings) | 0.70 ns | | 0.14 ns | 0.83 ns (sf, -40 C) |
+| read access, last Q crossing (run K) | | 1.35 ns (-40 and 85 C) | | |
 
 ## Files
 

@@ -12,18 +12,21 @@ Every figure in this sheet names its source and its run:
 
 - **transistors, extracted**: the whole macro in ngspice 45, every block as `sg13_lv` PSP devices, the drawn
   array as Magic extracts it (devices and wiring capacitance), the other blocks as their hand-written
-  netlists, pins driven and loaded by kit standard cells;
+  netlists (`ctrl` with stated wire loads), pins driven and loaded by kit standard cells;
 - **schematic**: a hand-written netlist alone (the bitcell's margins, the blocks that the model's
   characterisation simulates);
 - **model**: `model/sram16x16_model.sv` with parameters that `model_check` measured at the same corner;
 - **logic**: the self-test in Icarus and through the kit's stock OpenROAD flow.
 
-- **Run F**: `.ci/run` (the whole of CI: unit tests, the layout rule script, `signoff run` of both
-  configurations) in a fresh clone of commit 94620b7, empty HOME, 8 cores, 2026-12-24. Its cells, decks and
-  model are those of this sheet; the later commits change documents, the plot script, the pending list and
-  one bench script (`tb/bist_reset.py`, which now shares `tb/bist_sim.py`'s way of running Icarus).
-- **Sweeps**: `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-24, each
-  point one `signoff sim` run recorded in `doc/data/` with its folder and commit.
+- **Run K**: `.ci/run` (the whole of CI: unit tests, the layout rule script, `signoff run` of both
+  configurations) in a fresh clone of commit 8de3aef, empty HOME, 8 cores to itself, 2026-12-25.
+- **Sweeps**: `make shmoo`, `make fmax`, `make access-sweep`, `make model-runs` and `make butterfly`,
+  2026-12-25, each point one `signoff sim` run recorded in `doc/data/` with its folder and commit. They ran on
+  commits b3b8730 to a81a908, across which `cells/`, the decks, their stimulus and `measure/` did not change
+  (the later commits add the sf map's 0.60 V column and the recorded tables); a commit marked `+changes` had
+  one of those tables written but not yet committed. Up to eight runs shared the 8 cores, so their CPU
+  minutes are about 1.7 times those of a run alone.
+- **Crossings**: `make crossings`, 2026-12-25, on commit a81a908 (`doc/crossings.md`).
 
 ## Pins
 
@@ -36,8 +39,9 @@ Every figure in this sheet names its source and its run:
 | Q[15:0] | out | read data; holds the last word read until the next read |
 | VDD, VSS | supply | 0.85 to 1.32 V |
 
-Drive the inputs from standard-cell outputs (the benches use `sg13g2_buf_4` for CLK and `sg13g2_buf_1` for
-the others). Each Q drives one standard-cell input and about 10 fF of wire (the benches' load).
+Drive the inputs from standard-cell outputs. The benches drive every pin with `sg13g2_buf_4` and give each
+input 10 fF of wire, about the CLK pin's own load, so that the inputs and the clock reach the pins with the
+same delay. Each Q drives one standard-cell input and about 10 fF of wire (the benches' load).
 
 ## Cycle
 
@@ -45,9 +49,8 @@ the others). Each Q drives one standard-cell input and about 10 fF of wire (the 
                    rising edge: capture               falling edge
                    v                                  v
 CLK      __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________/‾‾‾
-A,D,WE   xxxxxxx===valid===xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx===
-                |<>|<-->|
-            setup   hold
+A,D,WE   xxx=====valid=====xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx===
+            |<--setup--->||<- hold
 PCH_B    __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
 WL_rw    ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________
 Q        ==== last word read ====X========= word read, held ================
@@ -55,13 +58,16 @@ Q        ==== last word read ====X========= word read, held ================
 ```
 x: don't care. PCH_B high is the end of the precharge; it falls again once the wordlines are down.
 
-A, D and WE are captured when CLK rises. While CLK is low the bitlines are precharged and the input
-latches are transparent. When CLK rises the latches close and the addressed row's read-write wordline rises
-(and, in a write, its write wordline and the write drivers). A read discharges BL_rw where the cell stores 1,
-and Q follows through the output latch, which holds it after the cycle. When CLK falls the wordlines fall at
-once; a replica row follows them down, and only when its far end is below the threshold do the write drivers
-and the output latch close and the precharge start. A write and a read each take one cycle; a read's Q is
-valid t_access after the rising edge and may be sampled at the next rising edge.
+A, D and WE are captured when CLK rises. Each input reaches its latch through a short delay that lags the
+latch's close at every corner, so an input may change as soon as 0.05 ns after the edge (a kit flip-flop's
+fastest clock-to-output is about 0.09 ns), and must therefore arrive earlier before it. While CLK is low the
+bitlines are precharged and the input latches are transparent. When CLK rises the latches close and the
+addressed row's read-write wordline rises (and, in a write, its write wordline and the write drivers). A
+read discharges BL_rw where the cell stores 1, and Q follows through the output latch, which holds it after
+the cycle. When CLK falls the wordlines fall at once; a replica row follows them down, and only when its far
+end is below the pass gates' threshold do the write drivers and the output latch close and the precharge
+start. A write and a read each take one cycle; a read's Q is valid t_access after the rising edge and may be
+sampled at the next rising edge.
 
 ## Operating conditions
 
@@ -73,68 +79,86 @@ valid t_access after the rising edge and may be sampled at the next rising edge.
 | clock, VDD from 0.85 V | | 20 | MHz |
 
 The clocks are those at which the checkerboard rows ran (100 MHz at each corner's own supply of 1.08 to
-1.32 V, 20 MHz at 0.85 V), with a half-cycle high phase; a read's Q must settle inside the high phase.
+1.32 V, 20 MHz at 0.85 V), with a half-cycle high phase. The low phase must hold the fall sequence (the
+wordlines down, then WEN and OLE, then PCH_B, which reopens the input latches) and then the stated setup
+before the next rising edge. This sheet states no minimum phase yet: use a half-cycle clock at no more
+than the rated frequency. At 0.85 V, -40 C the checkerboard still passed at 60 MHz at ss and at 90 MHz at
+sf, and failed at 65 and 95 MHz (`make fmax`, below); at 60 MHz at ss the control block already lets a
+wordline that is not addressed rise to 0.54 V (design notes), so those clocks are no rating. 0.75 V at
+10 MHz is a stretch condition: the checkerboard passes there at every corner (run K), but it is outside the
+range this sheet guarantees.
 
 ## Setup and hold
 
-| timing at the pins, from CLK 50 % | value | how it was shown |
-|---|---|---|
-| setup of A, D, WE before CLK rises | 0.30 ns | inputs valid only over the window, with their complement outside it: 0 wrong bits at ss, -40 C, 0.85 V, 20 MHz and at ff, 85 C, 1.32 V, 100 MHz (rows setup_hold_slow and setup_hold_fast); the window the bench gives at the pins is held to 0.30 / 0.50 ns by rows setup_pins_* and hold_pins_* |
-| hold of A, D, WE after CLK rises | 0.50 ns | the same runs |
+| timing at the pins, from CLK 50 % | 0.85 to 1.32 V | 0.75 V (stretch) | how it was shown |
+|---|---|---|---|
+| setup of A, D, WE before CLK rises | 2.0 ns | 4.6 ns | the far-end wordline rises no later than with inputs settled long before: within 25 ps at ss, -40 C, 0.85 V (2.0 ns) and at ss, -40 C, 0.75 V (4.6 ns), control bench, design runs |
+| hold of A, D, WE after CLK rises | 0.05 ns | 0.05 ns | see below |
 
-The hold is longer than the setup because the input latches close on the buffered clock: with inputs
-changing 0.2 ns after the edge, the control block at ss, -40 C, 0.85 V took the next cycle's inputs before
-its latches closed (design notes).
+`macro_window` holds the inputs valid only over the stated window, with their complement outside it, at
+ss, -40 C, 0.85 V, 20 MHz, at ff, 85 C, 1.32 V, 100 MHz and at sf, -40 C, 0.75 V, 10 MHz, and reads back
+both the words addressed and the words a late latch would have written: 0 wrong bits at all three (rows setup_hold_slow,
+setup_hold_fast and setup_hold_low, run K). The window that the bench gives at the pins is held to the stated
+setup and to 0.05 ns of hold by the pin rows (widest setup 1.893, 1.859 and 4.568 ns, widest hold 0.046, 0.045 and 0.045 ns at the three points). Every other macro bench changes its inputs 0.05 ns
+after each rising edge, so every checkerboard row also runs at the stated hold. The control block alone
+passes at every crossing with the same 0.05 ns hold, sf, -40 C, 0.75 V included (`doc/crossings.md`). Over 11
+fixed-seed mismatch samples of `ctrl` (924 latch edges each at sf, -40 C, 0.75 V and at ff, 85 C, 1.32 V;
+design runs) the delayed input reached its latch at least 75 ps after the close, and every latch kept its
+value.
+
+The setup is long because the same delay also holds the address back from the decoder: the row must be
+decoded before the wordline enable rises. A shorter setup still reads and writes right for a while, but the
+wordline rises late and the read access grows; the stated setup leaves it unchanged (design notes).
 
 ## Characteristics
 
-Unless a row says otherwise: transistors, extracted array, run F. Limits are the specification's.
+Unless a row says otherwise: transistors, extracted array, run K. Limits are the specification's.
 
 **Function** — the checkerboard and its inverse written to all 16 words and read back (wrong bits):
 
 | condition | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
 | own supply and temperature (1.2 / 1.08 / 1.32 / 1.08 / 1.32 V), 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.85 V, 20 MHz, -40 C | 0 | 0 | 0 | 0 | no result (the transient stops at 952 ns) | 0 |
+| 0.85 V, 20 MHz, -40 C | 0 | 0 | 0 | 0 | 0 | 0 |
 | 0.85 V, 20 MHz, 85 C | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.75 V, 10 MHz, own temperature (stretch) | 0 | no result (stops at 2.27 us) | 0 | 208 (-40 C) | 0 | 0 |
+| 0.75 V, 10 MHz, own temperature (stretch) | 0 | 0 | 0 | 0 | 0 | 0 |
 | 16 distinct words, 1.2 V, 27 C, 100 MHz | 0 | | | | | 0 |
-
-The one run without a result, fs at -40 C, 0.85 V, is a simulator stop (a replica-detector flip in `ctrl`
-that ngspice's time step cannot follow); the same deck with a tighter relative tolerance ran through with 0
-wrong bits (design notes). It stays open in `signoff/pending`.
 
 **Timing** — read access from CLK (50 %) to the last crossing of the slowest Q:
 
 | corner, supply, temperature | transistors, extracted | model | model error | limit |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C | 1.3619 ns | 1.324 ns | 2.75 % | 4 ns (stretch 3 ns) |
-| ss, 1.08 V, 85 C | 1.3615 ns | | | 4 ns (stretch 3 ns) |
-| tt, 1.20 V, 27 C | 0.834 ns | 0.810 ns | 2.96 % | model: 15 % |
-| ff, 1.32 V, 85 C | 0.588 ns | 0.576 ns | 2.06 % | model: 15 % |
-| sf, 1.08 V, -40 C | 1.069 ns | 1.044 ns | 2.31 % | model: 15 % |
-| fs, 1.32 V, 85 C | 0.728 ns | 0.711 ns | 2.27 % | model: 15 % |
+| ss, 1.08 V, -40 C | 1.3544 ns | 1.328 ns | 1.93 % | 4 ns (stretch 3 ns) |
+| ss, 1.08 V, 85 C | 1.3482 ns | | | 4 ns (stretch 3 ns) |
+| tt, 1.20 V, 27 C | 0.823 ns | 0.812 ns | 1.35 % | model: 15 % |
+| ff, 1.32 V, 85 C | 0.577 ns | 0.571 ns | 1.08 % | model: 15 % |
+| sf, 1.08 V, -40 C | 1.054 ns | 1.038 ns | 1.51 % | model: 15 % |
+| fs, 1.32 V, 85 C | 0.718 ns | 0.706 ns | 1.56 % | model: 15 % |
+| tt, 0.85 V, 27 C, 20 MHz | 2.071 ns | 2.036 ns | 1.72 % | model: 15 % |
+| ss, 0.85 V, -40 C, 20 MHz | 3.433 ns | 3.362 ns | 2.06 % | model: 15 % |
+| ff, 0.85 V, 85 C, 20 MHz | 1.380 ns | 1.364 ns | 1.21 % | model: 15 % |
+| sf, 0.85 V, -40 C, 20 MHz | 2.379 ns | 2.334 ns | 1.89 % | model: 15 % |
+| fs, 0.85 V, 85 C, 20 MHz | 1.939 ns | 1.902 ns | 1.91 % | model: 15 % |
 
-The model's delays (clock to wordline + bitline to the sense trip point + sense to Q, from the block runs)
-at tt are 0.427 + 0.129 + 0.254 ns; at ss 0.684 + 0.221 + 0.419 ns. Setup and hold at the pins: above.
+The transistor figures at 0.85 V and at the own supply away from ss come from `model_check`'s own
+whole-macro transients (the same `macro_access` pattern). The model's delays at tt, 1.2 V are 0.428 (clock to
+wordline) + 0.127 (bitline to the sense trip point) + 0.258 ns (sense to Q); at ss, 1.08 V 0.682 + 0.215 +
+0.432 ns.
 
 **Power**:
 
 | figure | tt | ss | ff | sf | fs | source | limit |
 |---|---|---|---|---|---|---|---|
-| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 110.8 uA | | | | | transistors, extracted | 200 uA |
-| energy a read (pJ), own supply | 1.03 | 0.81 | 1.32 | 0.83 | 1.26 | model (block runs) | |
-| energy a write (pJ), own supply | 1.08 | 0.86 | 1.39 | 0.87 | 1.33 | model (block runs) | |
+| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 120.1 uA | | | | | transistors, extracted | 200 uA |
+| the same pattern at each corner's own supply and temperature, 100 MHz | 118.6 uA | 101.4 uA | 139.4 uA | 103.1 uA | 133.9 uA | model (block runs) | |
 | array leakage a bit, 1.32 V, 85 C, wordlines low, bitlines precharged | | | 1.669 nA | | | extracted array | 2 nA |
-| standby power, whole macro, own supply and temperature | 21.6 nW | 2.8 nW | 1,343 nW | 5.2 nW | 287 nW | model (block runs) | |
 
-The model's energy a cycle at tt (1.06 pJ, the mean of a read and a write) is about 20 % below what the
-supply current gives (110.8 uA x 1.2 V / 100 MHz = 1.33 pJ); the difference is not yet traced, so take the
-supply current from the transistor row. The model's array leakage a bit at ff, 1.32 V, 85 C (1.77 nA, from
-the idle tail of its own block run with a checkerboard stored) is 6 % above the array_leakage row's 1.669 nA
-(the worse of all-0 and all-1 data); that difference is not traced either.
+The model's energy a cycle of that pattern at tt, 1.2 V is 1.423 pJ (118.6 uA), 1.3 % below the
+transistors' 120.1 uA: it counts both kinds of write, the pins' toggles and the sense stages' share of the
+precharge, which left it 20 % low before (design notes). The supply current rose from 110.8 uA with the
+periphery rebuild, mostly in the input delays (6.9 fJ a toggle at tt).
 
-**Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run F):
+**Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run K):
 
 | point | tt -40 | tt 85 | ss -40 | ss 85 | ff -40 | ff 85 | sf -40 | sf 85 | fs -40 | fs 85 | limit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -142,23 +166,28 @@ the idle tail of its own block run with a checkerboard stored) is 6 % above the 
 | write margin (mV) | 153.1 | 221.2 | 118.5 | 181.0 | 190.3 | 256.4 | 113.9 | 176.6 | 194.0 | 263.7 | 50 |
 
 The model's supply floor `vmin` (the higher supply where a fit of mean minus four sigma reaches zero) is
-0.43 V (tt), 0.54 V (ss), 0.37 V (ff), 0.60 V (sf) and 0.37 V (fs), set by the write margin except at fs.
+0.43 V (tt), 0.54 V (ss), 0.37 V (ff), 0.60 V (sf) and 0.37 V (fs) (run K).
 
-**Self-test** (logic, run F): its bench on the model reports 0 failed checks over nine cases (fault-free at
-1.2 and 0.85 V, stuck-at 0 and 1, a bit that cannot rise, coupling faults up and down, an aliased address,
-and a supply below the model's floor, each with its expected map of failing addresses); 0 unknown outputs
-after reset in Icarus; through the kit's stock OpenROAD flow at 100 MHz with a 5 % derate, 0 route
-violations, setup slack 4.817 ns (slow) and 5.523 ns (fast), hold slack 0.346 ns (slow) and 0.147 ns (fast).
+**Replica detector**: its trip point (the replica wordline's level where its output crosses VDD/2, DC) lies
+below the pass gates' Vtn (100 nA x W/L at 50 mV, the lower of PG_rw and PG_w) at every corner, both
+temperature ends and 0.75, 0.85 and 1.32 V: the least margin is 36.1 mV, at ff, 85 C, 1.32 V, and 104 mV or more at 0.85 V (row replica_trip, run K; `make trip`).
+
+**Self-test** (logic, run K): its bench on the model reports 0 failed checks over nine cases (fault-free at
+1.2 V and at 0.85 V with the model's 0.85 V delays, stuck-at 0 and 1, a bit that cannot rise, coupling faults
+up and down, an aliased address, and a supply below the model's floor, each with its expected map of failing
+addresses); 0 unknown outputs after reset in Icarus; through the kit's stock OpenROAD flow at 100 MHz with a
+5 % derate, 0 route violations, setup slack 4.817 ns (slow) and 5.523 ns (fast), hold slack 0.346 ns (slow)
+and 0.147 ns (fast).
 
 ## Curves
 
 ![read-side butterfly](img/butterfly.png)
 
-The read-side butterfly at the corner of the least read-side margin (ff, 85 C, 0.85 V; run C's goals), with
+The read-side butterfly at the corner of the least read-side margin (ff, 85 C, 0.85 V; run K's goals), with
 the read-and-write wordline on and the write wordline off: the nominal cell (145.5 mV) and 30 fixed-seed
-mismatch samples (least 120 mV). Only the upper-left lobe (S low, SB high) is the state a read disturbs; the
-lower-right lobe is held by the write side, which a read does not touch. Schematic bitcell, `make butterfly`
-(runs in `build/sweeps/butterfly`, 2026-12-24).
+mismatch samples (least 119.5 mV). Only the upper-left lobe (S low, SB high) is the state a read disturbs;
+the lower-right lobe is held by the write side, which a read does not touch. Schematic bitcell, `make
+butterfly` (runs in `build/sweeps/butterfly`, 2026-12-25).
 
 ![margins against supply](img/margins.png)
 
@@ -166,26 +195,34 @@ Both margins, mean minus four sigma of 30 fixed-seed cells (seeds 11 to 40), aga
 its own temperature, with the straight lines that the model fits from 0.40 to 0.85 V and the supply `vmin`
 where the higher of the two reaches zero. The bars are the specification's limits at 0.85 V (30 and 50 mV,
 taken over 200 samples by the sign-off rows). Schematic bitcell, `make model-runs` (runs in
-`build/sweeps/model`, 2026-12-24; doc/data/model.csv).
+`build/sweeps/model`, 2026-12-25; doc/data/model.csv).
 
 ![access against supply](img/access.png)
 
 Read access from CLK (50 %) to the last crossing of the slowest Q, both Q edges, at 20 MHz, against supply at
-each corner's own temperature and at ss, 85 C. At ss, 1.08 V it is 1.361 ns (-40 C) and 1.362 ns (85 C)
-against the 4 ns limit; the slowest point of the range is ss, -40 C, 0.85 V at 3.45 ns, inside the 25 ns high
+each corner's own temperature and at ss, 85 C. At ss, 1.08 V it is 1.354 ns (-40 C) and 1.347 ns (85 C)
+against the 4 ns limit; the slowest point of the range is ss, -40 C, 0.85 V at 3.43 ns, inside the 25 ns high
 phase of the 20 MHz clock that the specification sets at 0.85 V. Transistors, extracted array, `make
-access-sweep` (30 runs in `build/sweeps/access`, 2026-12-24; doc/data/access.csv).
+access-sweep` (30 runs in `build/sweeps/access`, 2026-12-25, on commit b3b8730; doc/data/access.csv).
 
 ![checkerboard pass/fail map](img/shmoo.png)
 
 The checkerboard and its inverse written to all 16 words and read back, at sf (the corner of the weakest
-write margin) over supply and temperature at 20 MHz: every point from 0.80 V passes, and 0.75 V passes at
-27 and 85 C. It fails at -40 C, 0.75 V (208 wrong bits) and at 0.70 V (208 to 248). At -40 C, 0.75 V the
-control block runs without error once its inputs are held 1.0 ns instead of the stated 0.50 ns (design
-notes): the input latches' hold sets that point, not the cell, whose margins are still positive there. The
-0.70 V failures are not analysed. Transistors, extracted array, `make shmoo` (15 runs in `build/sweeps/shmoo`, 2026-12-24, on
-commits 2409abc to 94620b7, across which `cells/`, the decks, their stimulus and `measure/` did not change;
-doc/data/shmoo.csv).
+write margin) over supply and temperature at 20 MHz: every point passes down to 0.65 V, and 0.60 V passes at
+27 and 85 C. At -40 C, 0.60 V no write wordline rises (256 wrong bits): the fall sequence there takes about
+24 ns of the 25 ns low phase, so the input latches open too late to take the next inputs (design notes).
+The model's floor for the cell at sf, -40 C is also 0.60 V (below). Before the periphery rebuild this map
+failed from 0.75 V at -40 C, on the input latches' hold. Transistors, extracted array, `make shmoo` (21
+runs in `build/sweeps/shmoo`, 2026-12-25; doc/data/shmoo.csv).
+
+![highest clock at 0.85 V](img/fmax.png)
+
+The highest clock at 0.85 V, -40 C at which the checkerboard passes, bisected on a 5 MHz grid from the
+specification's 20 MHz: 60 MHz at ss (fails at 65 MHz) and 90 MHz at sf (fails at 95 MHz). Each failure
+reads 256 wrong bits with no write wordline rising: the low phase no longer holds the fall sequence and the
+inputs' way through the reopened latches and the decoder (design notes). These are not ratings; the sheet
+rates 20 MHz at 0.85 V. Transistors, extracted array, `make fmax` (8 runs in `build/sweeps/fmax`,
+2026-12-25; doc/data/fmax.csv).
 
 ![bitcell](img/hdcell.png) ![array](img/array.png)
 
@@ -202,30 +239,43 @@ sram16x16_model u_mem (.CLK(clk), .WE(we), .A(a), .D(d), .Q(q), .VDD(vdd));   //
 // run with +sram_params=model/params_tt.txt (or the params.txt that model_check writes at a corner)
 ```
 
-It reads as its equations:
+Its parameter file carries each delay, energy and leakage at two supplies of one corner, the corner's own
+(1.2 V at tt, 1.08 V at ss and sf, 1.32 V at ff and fs, at 100 MHz) and 0.85 V (at 20 MHz), both at the
+corner's temperature. At each rising edge the model takes them to the supply on its VDD input:
 
-- read access from the clock edge, for a Q bit that rises (the cell discharges BL_rw):
+- a delay by `1/t` linear in VDD, that is `t = k / (VDD - Vt)` with `k` and `Vt` set by the two points (at tt,
+  1.0 V, a whole-macro transient gave 1.2695 ns and the law 1.2359 ns, -2.6 %; a straight line in `t` gave
+  +18.9 %);
+- an energy by `E / VDD^2` linear in VDD, and a leakage by `log I` linear in VDD;
+- read access from the clock edge: for a Q bit that rises (the cell discharges BL_rw)
   `t_read1 = t_clk_wl + t_bl + t_sense` (clock to wordline, wordline to BL_rw at the sense inverter's trip
-  point, trip point to Q); for a bit that falls (Q follows the output latch as it opens):
+  point, trip point to Q), for a bit that falls (Q follows the output latch as it opens)
   `t_read0 = t_clk_ole + t_ole_q`; `t_access = max(t_read1, t_read0)`;
-- energy `e_read_pj` a read and `e_write_pj` a write, added to `energy_pj` at each rising edge, and the standby
-  power `p_leak_nw = VDD_char x (256 x leak_per_bit + I_leak_periphery)` between edges;
+- energy a cycle: a read costs `e_read` plus `e_read_one` for each bit read as 1 and `e_q` for each Q bit that
+  changes, a write costs `e_write` (the mean of the two flip directions, so a write that flips no cell is
+  counted too high), and each D, A or WE pin that toggles adds `e_d`, `e_a` or `e_we`; the standby power is
+  `VDD x (256 x leak_per_bit + I_leak_periphery)`;
 - the read-side SNM and the write margin as straight lines of mean and sigma against supply, fitted from
   0.40 to 0.85 V; `vmin_v` is the higher of the two supplies where mean - 4 sigma reaches zero. A read below
-  `vmin_v` drives X on Q and a write stores X in the word, each with a message; `low_supply_fail` is 1 there.
+  `vmin_v`, or where a delay law has no finite value, drives X on Q, and a write below `vmin_v` stores X in
+  the word, each with a message; `low_supply_fail` is 1 there.
 
-Delays and energies are those of the corner and supply at which `model_check` measured them; the model does
-not scale them with VDD, which sets only the margin check. `model_check` (a command bench that signoff runs
-at every corner) simulates the blocks through the corner's header and netlist: `ctrl` with `rowdec` driving
-the extracted array (clock to wordline, clock to OLE, energy a cycle, standby leakage), one column (cell,
-precharge, write driver, sense: bitline and sense delays, each taken to the threshold where the next stage
-switches), DC runs for the sense inverter's trip point, and 30 fixed-seed mismatch bitcells (seeds 11 to
-40) at seven supplies for the margin fits. It writes the parameter file, runs the model in Icarus, and
-compares the model's read access with a whole-macro transient that it runs itself at that corner (never
-its block runs): `access_error_pct`, held to 15 % at every corner.
+`model_check` (a command bench that signoff runs at every corner) simulates the blocks through the corner's
+header and netlist at both supplies: `ctrl` with `rowdec` driving the extracted array, with the sense stages
+on the bitlines (clock to wordline, clock to OLE, the read and both writes, each pin group's toggle, standby
+currents), one column in six cycles with `ctrl`'s own phase timing (bitline and sense delays, each taken to
+the threshold where the next stage switches, a read of 0, a read of 1, a Q change), DC runs for the sense
+inverter's trip point, and 30 fixed-seed mismatch bitcells at seven supplies for the margin fits. It writes
+the parameter file, runs the model in Icarus at both supplies and half-way between, and compares the model's
+read access with whole-macro transients that it runs itself at both supplies (never its block runs):
+`access_error_pct` at the corner's supply and `access_error_085v_pct` at 0.85 V, each held to 15 % at every
+corner (1.1 to 1.9 % at the corners' own supplies and 1.2 to 2.1 % at 0.85 V, run K). Its energy a cycle of the `macro_idd` pattern at tt, 1.2 V, 100 MHz is
+1.423 pJ against 1.440 pJ from `macro_idd` (120.1 uA x 1.2 V / 100 MHz), -1.3 %.
 
-The model's floor is the cell's: at sf, -40 C it is 0.60 V, while the whole macro already fails the
-checkerboard at 0.75 V there (the map above). Below 0.85 V the model is not a functional sign-off.
+The model's floor is the cell's: at sf, -40 C its `vmin_v` is 0.60 V, where the whole macro at 20 MHz fails
+too, but through its fall sequence, not its cells (the map above); at 27 and 85 C the macro passes at
+0.60 V. The model knows the cell's floor and not the periphery's, so below 0.85 V it is no functional
+sign-off.
 
 ## The March C- self-test
 
@@ -233,7 +283,8 @@ checkerboard at 0.75 V there (the map above). Below 0.85 V the model is not a fu
 down r0 w1; down r1 w0; down r0 — once with a solid background (0x0000 and its inverse) and once with a
 checkerboard (0x5555 on even words, 0xAAAA on odd words, and the inverse), 320 operations in all. It drives
 A, D and WE from registers on the macro clock's rising edge, as the microcontroller does, and compares a
-read's Q at the next rising edge.
+read's Q at the next rising edge. With the macro's hold of 0.05 ns, the flip-flops that drive A, D and WE need
+no hold buffers.
 
 | port | direction | function |
 |---|---|---|
@@ -256,11 +307,11 @@ ahead of this block's clock tree.
 
 These stand in `signoff/pending`, which CI prints, each with its reason and its best figure:
 
-- the checkerboard at fs, -40 C, 0.85 V has no result: the simulator stops (three recorded attempts);
-- the 0.75 V stretch row: 208 wrong bits at sf, -40 C (the input latches' hold, found and not yet fixed) and
-  no result at ss (the simulator stops);
-- CI's time: 469 CPU minutes in run F, so it does not fit a two-core machine within 120 minutes.
+- CI's time: the twenty `macro_rw` runs need a charge tolerance of 1e-15 C, which costs half again the
+  Newton iterations of ngspice's default, and three recorded attempts with the default or milder settings
+  stopped transients (design notes). Run K took 135 min 51 s and 917.6 CPU minutes on 8 cores of a slow
+  host, so the whole CI fits neither that host's 8 cores nor a two-core machine within 120 minutes.
 
-Not yet traced: the model's energy a cycle, about 20 % below the transistors' supply current at tt. The
-model does not scale its delays and energies with supply; use the parameter file of the corner and supply
-at hand.
+Not built yet, and so not stated here: minimum clock phases, a fall sequence that is short at low supply
+(it sets the highest clock at 0.85 V and the floor at sf, -40 C above), a bench of the hold under mismatch
+with its own rows, and the drawn periphery.

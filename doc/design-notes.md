@@ -117,7 +117,9 @@ measured (each on `macro_rw` at tt, 1.2 V, 27 C, 100 MHz unless named):
 | chgtol 1e-15 (needed to run through) | +50 % iterations (67,754 against 45,192) | yes |
 
 No row, corner, temperature, sample or cycle was dropped. `ci_time` stays in `signoff/pending` with
-these figures.
+these figures. After the periphery rebuild, run K (the whole CI of commit 8de3aef, README) ran the same
+67,322 iterations for `macro_rw` at tt, 1.2 V, 100 MHz, but its host took 34 ms an iteration with 8 runs on
+8 cores, and the whole CI took 135 min 51 s and 917.6 CPU minutes.
 
 ## The replica row read its own cells
 
