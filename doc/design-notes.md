@@ -224,7 +224,7 @@ none of the new inputs: 164 wrong latched bits, 54 wrong wordlines. With A0's pa
 saved (a copy of its deck, 130 ns), the fall sequence is the cause: CLK falls at 51.4 ns, OLE falls near
 70 ns and PCH_B near 75 ns, so the latches open (latch_open reaches 0.51 V) only about 1 ns before the next
 rising edge at 76.4 ns, and latch_open_b, the skewed inverter after it (NMOS 0.50 um against PMOS 2.00 um),
-does not switch at all, so the transmission gates never pass the input. The same copy with the inputs held
+has not switched when CLK rises, so the transmission gates do not pass the input. The same copy with the inputs held
 5 ns after each edge gave the same 164 wrong bits, so it is not the hold. At sf, -40 C the model's `vmin`
 (the cell's four-sigma floor) is 0.60 V too: the periphery's fall sequence and the cell end at about the
 same supply there, and at 20 MHz the fall sequence ends first. Not yet built: a fall sequence that is short
@@ -235,8 +235,9 @@ at low supply, and a stated minimum low phase.
 `make fmax` (2026-12-25, doc/data/fmax.csv) found that the checkerboard at 0.85 V, -40 C passes up to
 60 MHz at ss (fails at 65 MHz) and up to 90 MHz at sf (fails at 95 MHz). Each failure reads 256 wrong bits
 with no write wordline rising. The control bench at ss, -40 C, 0.85 V (design runs) gives 164 wrong latched
-bits and 54 wrong wordlines at 65 MHz, and at 60 MHz no wrong latched bit but 4 wordline errors: a
-wordline not addressed rises to 0.54 V, which the macro's read-back does not see as a wrong bit. The wordline-to-PCH_B
+bits and 54 wrong wordlines at 65 MHz, and at 60 MHz no wrong latched bit but 4 wordline errors, among
+them a wordline not addressed that rises to 0.54 V (above VDD/2); the macro's read-back at 60 MHz still
+finds no wrong bit. The wordline-to-PCH_B
 gap there is 3.88 ns at both clocks, so at 65 MHz (a 7.7 ns low phase) the latches open too late for the
 inputs to pass through them and through the decoder before the next rising edge. The checkerboard's 60 MHz
 is therefore no rating: the datasheet keeps 20 MHz at 0.85 V. The fix is the same as for the 0.60 V floor
