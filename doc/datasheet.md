@@ -213,7 +213,9 @@ write margin) over supply and temperature at 20 MHz: every point passes down to 
 24 ns of the 25 ns low phase, so the input latches open too late to take the next inputs (design notes).
 The model's floor for the cell at sf, -40 C is also 0.60 V (below). Before the periphery rebuild this map
 failed from 0.75 V at -40 C, on the input latches' hold. Transistors, extracted array, `make shmoo` (21
-runs in `build/sweeps/shmoo`, 2026-12-25; doc/data/shmoo.csv).
+runs in `build/sweeps/shmoo`, 2026-12-25: 18 by `make shmoo`, the three 0.60 V points by the same script's
+`run_points` once that column was added, and the table by `benches/sweeps.py shmoo --table` from all 21;
+doc/data/shmoo.csv).
 
 ![highest clock at 0.85 V](img/fmax.png)
 
