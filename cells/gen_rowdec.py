@@ -53,28 +53,31 @@ for r in range(16):
             pmos(f"ROW{r}IP", R, f"{R}_b", "VDD", 0.30)]
     if c:
         out.append("* read-write wordline gate, WLEN on top since it arrives last")
-        out.append("* ctrl holds an exact copy of this gate and driver as its replica row")
-    out += [nmos(f"RW{r}N1", f"rw{r}_b", "WLEN", f"rw{r}_stack", 0.40),
-            nmos(f"RW{r}N0", f"rw{r}_stack", R, "VSS", 0.40),
-            pmos(f"RW{r}P1", f"rw{r}_b", "WLEN", "VDD", 0.40),
+        out.append("* ctrl holds a copy of this gate and driver as its replica row, with a weaker pull-down")
+        out.append("* WLEN's PMOS is wide: it turns the wordline off at the clock fall; the NMOS stack drives")
+        out.append("* the wider driver below for the rise")
+    out += [nmos(f"RW{r}N1", f"rw{r}_b", "WLEN", f"rw{r}_stack", 0.55),
+            nmos(f"RW{r}N0", f"rw{r}_stack", R, "VSS", 0.55),
+            pmos(f"RW{r}P1", f"rw{r}_b", "WLEN", "VDD", 1.20),
             pmos(f"RW{r}P0", f"rw{r}_b", R, "VDD", 0.40)]
     if c:
-        out.append("* driver for 16 PG_rw gates (0.5 fF each with the channel on) and 24.5 fF of extracted wire")
-    out += [nmos(f"RW{r}DN", f"WLRW{r}", f"rw{r}_b", "VSS", 0.60),
+        out.append("* driver for 16 PG_rw gates (0.5 fF each with the channel on) and 24.5 fF of extracted wire;")
+        out.append("* its pull-down is 1.5 times the replica's in ctrl, so it falls below Vtn before the replica trips")
+    out += [nmos(f"RW{r}DN", f"WLRW{r}", f"rw{r}_b", "VSS", 1.60),
             pmos(f"RW{r}DP", f"WLRW{r}", f"rw{r}_b", "VDD", 1.20)]
     if c:
         out.append("* write wordline gate: WLEN switches it off directly, not through WEN,")
         out.append("* so WL_w falls with WL_rw and never after the replica; WEN on top arrives last")
-    out += [nmos(f"W{r}N2", f"w{r}_b", "WEN", f"w{r}_stack2", 0.50),
-            nmos(f"W{r}N1", f"w{r}_stack2", "WLEN", f"w{r}_stack1", 0.50),
-            nmos(f"W{r}N0", f"w{r}_stack1", R, "VSS", 0.50),
+    out += [nmos(f"W{r}N2", f"w{r}_b", "WEN", f"w{r}_stack2", 0.65),
+            nmos(f"W{r}N1", f"w{r}_stack2", "WLEN", f"w{r}_stack1", 0.65),
+            nmos(f"W{r}N0", f"w{r}_stack1", R, "VSS", 0.65),
             pmos(f"W{r}P2", f"w{r}_b", "WEN", "VDD", 0.30),
-            pmos(f"W{r}P1", f"w{r}_b", "WLEN", "VDD", 0.50),
+            pmos(f"W{r}P1", f"w{r}_b", "WLEN", "VDD", 1.40),
             pmos(f"W{r}P0", f"w{r}_b", R, "VDD", 0.30)]
     if c:
         out.append("* driver for 16 PG_w gates and 24 fF of extracted wire; pull-down wider than the")
         out.append("* WL_rw driver to cover the extra stack capacitance at the gate output")
-    out += [nmos(f"W{r}DN", f"WLW{r}", f"w{r}_b", "VSS", 0.70),
+    out += [nmos(f"W{r}DN", f"WLW{r}", f"w{r}_b", "VSS", 1.80),
             pmos(f"W{r}DP", f"WLW{r}", f"w{r}_b", "VDD", 1.20)]
     out.append("")
 out.append(".ends rowdec")
