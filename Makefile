@@ -17,6 +17,7 @@ netlists:
 	$(PYTHON) cells/gen_rowdec.py > cells/rowdec.spice
 	$(PYTHON) cells/gen_ctrl.py > cells/ctrl.spice
 	$(PYTHON) benches/gen_stimulus.py
+	$(PYTHON) benches/blocks/gen_fall.py
 
 test: unit rules signoff pending
 
@@ -40,10 +41,19 @@ pending:
 crossings: layout
 	$(PYTHON) benches/crossings.py
 
-# the replica detector's trip point against the pass gates' Vtn: the 30 points of row replica_trip, two at a time (seconds)
-.PHONY: trip
-trip:
-	signoff sim -j 2 signoff/sram16x16.toml detector --corner tt,ss,ff,sf,fs --at vdd=0.75,0.85,1.32 --at temp=-40,85 --out build/trip
+# the fall sequence and the replica detector's race against the real wordlines: the 30 points of row
+# fall_trip, two at a time (about 10 CPU minutes)
+# the input latches' hold under mismatch: 200 fixed-seed samples of ctrl at each of the three window points
+# (about 52 CPU minutes a point, two runs at a time; not part of test)
+.PHONY: hold-mismatch
+hold-mismatch:
+	signoff sim signoff/sram16x16.toml hold_mismatch --corner ss --at vdd=0.85 --at temp=-40 --at fclk=20e6 --samples 0 --out build/hold/slow
+	signoff sim signoff/sram16x16.toml hold_mismatch --corner ff --at vdd=1.32 --at temp=85 --at fclk=100e6 --samples 0 --out build/hold/fast
+	signoff sim signoff/sram16x16.toml hold_mismatch --corner sf --at vdd=0.75 --at temp=-40 --at fclk=10e6 --samples 0 --out build/hold/low
+
+.PHONY: fall
+fall:
+	signoff sim -j 2 signoff/sram16x16.toml fall --corner tt,ss,ff,sf,fs --at vdd=0.75,0.85,1.32 --at temp=-40,85 --out build/fall
 
 # measure LU.b and the wide-metal spacing rules on the tiled array
 .PHONY: rules

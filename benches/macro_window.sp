@@ -17,17 +17,8 @@ macro_window
 * 5 ps short of the stated hold. The pin rows check the window at the pins.
 .param per={1/fclk} tedge=50p
 .param tsetup={(vdd < 0.8 ? 4.6n : 2.0n) - 150p} thold=45p
-* Gear, KLU and chgtol = 1e-15 C. The periphery's latches and replica detector have no floating node
-* or one-step regenerative loop any more, but every tri-state and NAND stack still has a node that floats
-* and is kicked past a rail when its gate moves inside a long accepted step (a write driver's inner
-* node at 0.96 V at sf, -40 C, 0.75 V): with ngspice's default chgtol (1e-14 C, some 50 times a minimum
-* gate's charge) the charge test accepts 0.5 ns steps across such edges and no later step converges
-* ('Timestep too small'). Measured (doc/design-notes.md): the default stops the control bench at sf,
-* -40 C, 0.75 V; the default with gmin = 1e-11 stops it too, and macro_rw at fs, -40 C, 0.85 V and at
-* ss, -40 C, 0.75 V; chgtol = 5e-15 stops macro_rw at those two, and 1e-15 runs both. It costs 1.5 times
-* the default's Newton iterations (macro_rw at tt, 1.2 V, 100 MHz).
-* KLU is 15 % faster than Sparse, and a maximum step of one period 8 % faster than per/20.
-.options method=gear klu chgtol=1e-15
+* transient options shared by every macro and block deck
+.include benches/options.inc
 
 .include benches/macro_pins.inc
 .include benches/macro_window.pwl
@@ -35,13 +26,19 @@ macro_window
 
 .tran 1n {(cycles+0.5)*per} 0 {per} uic
 
-* clock and inputs at the macro pins, and the outputs
+* clock and inputs at the macro pins, and the outputs; the fall sequence's nodes and every wordline
 .control
 save v(clk) v(we) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xdut.pch_b) v(xdut.wen) v(xdut.ole) v(xdut.xctrl.latch_open) v(xdut.xctrl.latch_open_b)
++ v(xdut.wlrw0) v(xdut.wlrw1) v(xdut.wlrw2) v(xdut.wlrw3) v(xdut.wlrw4) v(xdut.wlrw5) v(xdut.wlrw6) v(xdut.wlrw7) v(xdut.wlrw8) v(xdut.wlrw9) v(xdut.wlrw10) v(xdut.wlrw11) v(xdut.wlrw12) v(xdut.wlrw13) v(xdut.wlrw14) v(xdut.wlrw15)
++ v(xdut.wlw0) v(xdut.wlw1) v(xdut.wlw2) v(xdut.wlw3) v(xdut.wlw4) v(xdut.wlw5) v(xdut.wlw6) v(xdut.wlw7) v(xdut.wlw8) v(xdut.wlw9) v(xdut.wlw10) v(xdut.wlw11) v(xdut.wlw12) v(xdut.wlw13) v(xdut.wlw14) v(xdut.wlw15)
 run
 rusage time traniter tranpoints
 wrdata macro_window.dat v(clk) v(we) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata macro_window_fall.dat v(clk) v(xdut.pch_b) v(xdut.wen) v(xdut.ole) v(xdut.xctrl.latch_open) v(xdut.xctrl.latch_open_b)
++ v(xdut.wlrw0) v(xdut.wlrw1) v(xdut.wlrw2) v(xdut.wlrw3) v(xdut.wlrw4) v(xdut.wlrw5) v(xdut.wlrw6) v(xdut.wlrw7) v(xdut.wlrw8) v(xdut.wlrw9) v(xdut.wlrw10) v(xdut.wlrw11) v(xdut.wlrw12) v(xdut.wlrw13) v(xdut.wlrw14) v(xdut.wlrw15)
++ v(xdut.wlw0) v(xdut.wlw1) v(xdut.wlw2) v(xdut.wlw3) v(xdut.wlw4) v(xdut.wlw5) v(xdut.wlw6) v(xdut.wlw7) v(xdut.wlw8) v(xdut.wlw9) v(xdut.wlw10) v(xdut.wlw11) v(xdut.wlw12) v(xdut.wlw13) v(xdut.wlw14) v(xdut.wlw15)
 .endc
 .end

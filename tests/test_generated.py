@@ -59,3 +59,11 @@ def test_start_state_polarity():
         cellstate.ic_lines("x", [0x10000] + [0] * 15)
     with pytest.raises(ValueError):
         cellstate.ic_lines("x", [0] * 15)
+
+
+def test_fall_bench_stimulus_matches_generator():
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import gen_fall  # noqa: E402
+
+    assert (ROOT / "benches" / "blocks" / "fall.pwl").read_text() == gen_fall.pwl_text()
+    assert (ROOT / "benches" / "blocks" / "fall.ic").read_text() == gen_fall.ic_text()
