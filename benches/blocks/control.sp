@@ -11,9 +11,8 @@ block control
 .param vdd=0.85 fclk=20e6
 * inputs change at the stated hold, 0.05 ns after the rising edge, as in the macro decks
 .param per={1/fclk} tedge=50p thold=50p
-* Gear, KLU and chgtol 1e-15, as the macro decks (doc/design-notes.md): with the default chgtol this deck
-* stops ('Timestep too small') at sf, -40 C, 0.75 V, 209 ns in, as a write driver's inner node is kicked to 0.96 V
-.options method=gear klu chgtol=1e-15
+* transient options shared by every macro and block deck
+.include benches/options.inc
 
 * supplies: the blocks' own, and the bench's for drivers and loads
 VDD vdd 0 {vdd}

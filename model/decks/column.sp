@@ -12,7 +12,7 @@ model_check column: rowdec, one row of cells, one column, precharge, write drive
 * rise tpr, twr, ter and tor after the clock's rise and fall twf, tef, tof after its fall, and PCH_B
 * falls tpfw after the fall of a write and tpfr after a read
 @PHASES@
-.options method=gear klu chgtol=1e-15
+.include @ROOT@/benches/options.inc
 
 * supplies: the sense stage under test alone on VDDS; the rest of the column, the decoder and the
 * other loads on VDD; the bench's drivers on VDDB

@@ -8,7 +8,7 @@ model_check front end: ctrl and rowdec driving the array
 .param per={1/fclk} tedge=50p thold=50p
 * a long idle tail, clock low, for the pin toggles and then the standby currents
 .param tidle=@TIDLE@
-.options method=gear klu chgtol=1e-15
+.include @ROOT@/benches/options.inc
 
 * supplies: one a block group, so each current is read apart; the bench's own for drivers
 VDDF vddf 0 {vdd}

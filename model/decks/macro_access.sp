@@ -8,7 +8,7 @@ model_check macro access: the whole macro at this corner, the macro_access patte
 .param fclk=@FCLK@
 .param per={1/fclk} tedge=50p thold=50p
 * Gear, KLU and chgtol = 1e-15 C, as benches/macro_access.sp
-.options method=gear klu chgtol=1e-15
+.include @ROOT@/benches/options.inc
 
 .include @ROOT@/benches/macro_pins.inc
 .include @ROOT@/benches/macro_access.pwl
