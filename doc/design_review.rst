@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and the
 plan, and read a second time against the specification. Its second revision (the periphery after the
-specification stands) was reviewed the same way against the built netlists; its findings are the last four
-rows. Each row is a case that failed on the plan as
+specification stands) was reviewed the same way against the built netlists; its findings are the four rows
+before the last four. The third revision (minimum clock phases, hold under mismatch, the bank) had no
+independent reviewer: its four findings, the last four rows, come from a reading of the landed netlists and
+from transient runs of the landed macro. Each row is a case that failed on the plan as
 written, with the fix, the test or run that covers it, and its state today. Rows and benches are those
 of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand in ``signoff/pending``.
 
@@ -124,3 +126,31 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
        VSS and BLW to VDD, as in ``ctrl``'s netlist
      - LVS of the drawn macro against ``ctrl``'s replica; ``macro_rw`` on the drawn macro
      - not built yet (a rule for the drawn periphery)
+   * - The fall sequence is 3.9 ns at tt, -40 C, 0.85 V and 7.8 ns at ss, -40 C, 0.85 V, because the
+       replica detector trips below Vtn through a 0.15/1.00 um PMOS pull-up: at 100 MHz and 0.85 V no
+       wordline rises, and the stated setup holds only while the low phase covers the sequence
+     - high
+     - A replica whose pull-down is two-thirds of a real wordline driver's, on the same load, detected by
+       an ordinary inverter; the latch clocks opened by the detector beside WEN and OLE; the fall's devices
+       widened, the latch close kept within 3 % (design notes)
+     - row fall_sequence (``macro_window``, ss, -40 C, 0.85 V, at most 2.0 ns), row fall_trip (the race
+       against the real wordlines, ``benches/blocks/fall.sp``, 30 points), row setup_hold_50mhz
+     - @FALL_STATE@
+   * - CI does not fit a two-core machine: about 470 CPU minutes then, 918 in run K on a slower host
+     - high
+     - Cheaper transients: the crisper fall sequence, one shared options line (``benches/options.inc``),
+       and the planted fault of crossed data columns aimed at the seven-cycle window bench
+     - ``.ci/run``'s printed CPU minutes; the cost table in the README
+     - @CI_STATE@
+   * - A hold of 0.05 ns has no mismatch evidence: the latch clock is shared by 21 latches, each input's
+       delay chain is its own
+     - high
+     - A bench of the input paths with the shared latch-clock stages and their load, 200 fixed-seed
+       mismatch samples at each of the three window points, mean minus four sigma of the hold margin
+     - @HOLD_TEST@
+     - @HOLD_STATE@
+   * - The bank's CI budget contradicted the two-core figure
+     - medium
+     - The whole CI, the bank's rows with it, within 230 CPU minutes; the bank's all-words run a make target
+     - ``.ci/run``'s printed CPU minutes
+     - not built yet (the bank is not built)

@@ -177,7 +177,7 @@ the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every 
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn array |
 | `make layout-png` | redraws `doc/img/hdcell.png` and `doc/img/array.png` |
 | `make crossings` | each block's short bench at the six crossings, two runs at a time (about 30 minutes; not part of `make test`), writing `doc/crossings.md` |
-| `make trip` | the replica detector's trip point against the pass gates' Vtn at the 30 points of row replica_trip (seconds) |
+| `make fall` | the fall bench (`ctrl` and `rowdec` with row 0) at the 30 points of row fall_trip: the fall sequence and the replica's race against the real wordlines (about 10 CPU minutes) |
 | `make netlists` | rewrites the typed-out netlists, stimulus and start states from their generators |
 | `make model` | `model_check` at the typical corner: the block runs and whole-macro access transients at 1.2 and 0.85 V, the margin sweep and the model in Icarus (about 9 CPU minutes) |
 | `make bist` | the March C- self-test's bench on the model and its reset test, in Icarus |
@@ -200,9 +200,10 @@ A, D and WE are captured when CLK rises. While CLK is low the bitlines are prech
 latches are transparent. When CLK rises, PCH_B rises and closes the latches, then WLEN raises the
 addressed row's read-write wordline (and, in a write, its write wordline and the write drivers). A read
 discharges BL_rw when the cell stores 1, and Q follows through the output latch. When CLK falls, WLEN
-drops the wordlines at once; a replica row follows them down, and only when its far end is below Vtn do
-WEN and OLE fall, then PCH_B, which starts the precharge and reopens the input latches. So no input
-change reaches the array while a wordline is up.
+drops the wordlines at once. A replica row, whose driver pulls down two-thirds as hard as a real
+wordline's on the same load, falls after every real wordline, and an ordinary inverter detects it: then
+WEN and OLE fall and the input latches reopen, and PCH_B falls once WEN and OLE are down, which starts
+the precharge. So no input change reaches the array while a wordline is up (row fall_trip).
 
 A, D and WE reach their latches through two stacked inverters whose devices are fingers of the latch-clock
 stages' own, so that both data edges reach the latches 1.45 to 1.64 times as late as the latches close, at
@@ -228,8 +229,8 @@ to within about 0.1 ns (the window bench measures them).
 |---|---|
 | `cells/` | one subcircuit a file: `hdcell`, `precharge`, `wdrv`, `sense` (hand-written); `rowdec` and `ctrl` (typed out by `cells/gen_rowdec.py` and `cells/gen_ctrl.py`, whose sizes and comments are hand-written); `array` and `sram16x16` (typed out by `cells/gen_netlists.py`) |
 | `layout/` | Magic scripts of the bitcell, tap and precharge cells and the tiling script; the rule script `check_rules.py`; `pictures.py` for the PNGs |
-| `benches/` | ngspice decks, one a bench; `macro_pins.inc` holds the drivers and loads they share; `*.pwl`, `*.expect` and `*.ic` are written by `benches/gen_stimulus.py`; `blocks/` holds the block benches (column, control, replica detector) and `crossings.py` runs them; `sweeps.py` and `plots.py` make the datasheet's runs and plots |
-| `measure/` | stimulus patterns, start states, read-back error count, access time, setup and hold window, keeper droop, control-block check, replica detector trip point, bitcell margins |
+| `benches/` | ngspice decks, one a bench; `macro_pins.inc` holds the drivers and loads they share; `*.pwl`, `*.expect` and `*.ic` are written by `benches/gen_stimulus.py`; `options.inc` holds the transient options that the macro, block and model decks share; `blocks/` holds the block benches (column, control, fall sequence) and `crossings.py` runs them; `sweeps.py` and `plots.py` make the datasheet's runs and plots |
+| `measure/` | stimulus patterns, start states, read-back error count, access time, setup and hold window, keeper droop, control-block check, fall sequence and replica race (`fall.py`, with the pass gates' Vtn from `vtn.py`), bitcell margins |
 | `tests/` | pytest of `measure/`, the layout rule script, the crossings table and the generated files; `faults/` holds the planted faults |
 | `signoff/` | the configurations (`sram16x16.toml`, `array.toml`), the locked limits and `pending` |
 | `model/` | the real-number model `sram16x16_model.sv`, its check `model_check.py` with the decks it fills in (`decks/`), its Icarus bench, and `params_tt.txt` (written by `model_check` at tt) |

@@ -64,9 +64,10 @@ fastest clock-to-output is about 0.09 ns), and must therefore arrive earlier bef
 bitlines are precharged and the input latches are transparent. When CLK rises the latches close and the
 addressed row's read-write wordline rises (and, in a write, its write wordline and the write drivers). A
 read discharges BL_rw where the cell stores 1, and Q follows through the output latch, which holds it after
-the cycle. When CLK falls the wordlines fall at once; a replica row follows them down, and only when its far
-end is below the pass gates' threshold do the write drivers and the output latch close and the precharge
-start. A write and a read each take one cycle; a read's Q is valid t_access after the rising edge and may be
+the cycle. When CLK falls the wordlines fall at once; a replica row falls more slowly than every one of
+them, and when an ordinary inverter sees it fall, every real wordline is already below the pass gates'
+threshold: then the write drivers and the output latch close and the input latches reopen, and the
+precharge starts once the drivers are off. A write and a read each take one cycle; a read's Q is valid t_access after the rising edge and may be
 sampled at the next rising edge.
 
 ## Operating conditions
@@ -101,10 +102,13 @@ both the words addressed and the words a late latch would have written: 0 wrong 
 setup_hold_fast and setup_hold_low, run K). The window that the bench gives at the pins is held to the stated
 setup and to 0.05 ns of hold by the pin rows (widest setup 1.893, 1.859 and 4.568 ns, widest hold 0.046, 0.045 and 0.045 ns at the three points). Every other macro bench changes its inputs 0.05 ns
 after each rising edge, so every checkerboard row also runs at the stated hold. The control block alone
-passes at every crossing with the same 0.05 ns hold, sf, -40 C, 0.75 V included (`doc/crossings.md`). Over 11
-fixed-seed mismatch samples of `ctrl` (924 latch edges each at sf, -40 C, 0.75 V and at ff, 85 C, 1.32 V;
-design runs) the delayed input reached its latch at least 75 ps after the close, and every latch kept its
-value.
+passes at every crossing with the same 0.05 ns hold, sf, -40 C, 0.75 V included (`doc/crossings.md`, on the
+periphery before the fall-sequence rebuild). Under mismatch the hold is shown only in part: over 200
+fixed-seed samples of `ctrl` at sf, -40 C, 0.75 V (`make hold-mismatch`, design runs, design notes) the
+delayed input reaches its latch 0.144 ns after the close on average, with a sigma of 0.050 ns, so mean minus
+four sigma is -0.055 ns and one sample of 200 lets a falling input through 3.5 ps before the close: at the
+0.75 V stretch supply the 0.05 ns hold is not met at four sigma. At 0.85 and 1.32 V too few samples have
+run to say (11 and 29; none negative, the least 0.209 and 0.075 ns). This stands in `signoff/pending`.
 
 The setup is long because the same delay also holds the address back from the decoder: the row must be
 decoded before the wordline enable rises. A shorter setup still reads and writes right for a while, but the

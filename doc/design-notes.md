@@ -339,3 +339,99 @@ sense inputs sat off the bitlines in the front-end deck and lost their share of 
 column deck raised WEN with WLEN and with a light load. `model_check` now counts both writes, each pin
 group's toggle, the sense stages on the bitlines and ctrl's own phase timing; its energy a cycle came
 within 1.3 % of `macro_idd` at tt (design run: 1.501 against 1.521 pJ).
+
+## The fall sequence rebuilt
+
+At ss, -40 C, 0.85 V the fall sequence (CLK's fall to PCH_B low and both latch clocks open) took 7.8 ns:
+CLK to WL_rw 50 % 1.41 ns, the replica detector's first stage (a 0.15/1.00 um PMOS pull-up against a
+2.00/0.50 um NMOS, tripping below Vtn) 1.7 ns, replica_high to WEN 0.8 ns, WEN to PCH_B 0.8 ns, then
+latch_open 1.0 ns after PCH_B (three PMOS of 0.80 um in series) and latch_open_b 1.4 ns after that (a
+0.50 um NMOS against 42 gates and 16 fF). A detector that trips below Vtn must match its pull-up to a
+sub-threshold pull-down, so it is slow wherever the supply is low. Design runs of a short bench (ctrl
+and rowdec with row 0's cells and wires, the write drivers, precharge and output latches as loads; the
+committed `benches/blocks/fall.sp` is the same) took these steps, each measured at ss, -40 C, 0.85 V:
+
+| step | fall sequence | note |
+|---|---|---|
+| the landed periphery | 7.82 ns | latch_open_b last |
+| detector two ordinary inverters; replica driver 0.20 um (three times weaker than the real 0.60 um); latch_open = CLK nor replica_high instead of waiting for WEN and OLE; WEN, OLE, WLEN drivers doubled | 4.05 ns | |
+| rowdec's WLEN PMOS and wordline pull-downs doubled | 3.14 ns | trip 1.86 ns after the last wordline is below Vtn: the replica is too slow |
+| replica pull-down two-thirds of the real one | 2.26 ns | race margin 0.13 ns at ff, 85 C, 1.32 V |
+| wide enable PMOS pairs, PCH_B stack and latch opening | 2.06 ns | |
+| wider WLEN driver and wordline gates | 1.75 ns | but the latches' close (latch_open_b's rise) slowed from 0.60 to 0.77 ns and the WL_rw rise at ss, -40 C, 1.08 V from 0.58 to 0.86 ns: every device widened for the fall loads the opposite edge of the stage before it |
+| NMOS stacks widened with the drivers they drive; latch opening narrower | 2.23 ns | close 0.64 ns |
+| LATCHN0 (the close) seven 0.16 um fingers instead of five, latch opening 2.4 um, LATCHBN 3.0 um, detector PMOS 2.0 um | 1.85 ns | close 0.607 ns against 0.601 before, so the input chains keep lagging it as before |
+
+The last one is the design. Its race (the first of WEN, OLE, PCH_B and latch_open moving, less the last
+real wordline going below the pass gates' Vtn) is positive at all 30 points of the five corners, -40 and
+85 C and 0.75, 0.85 and 1.32 V in the design runs, least 0.117 ns at ff, -40 C, 1.32 V; the fall
+sequence is 3.54 ns at ss, -40 C, 0.75 V, the stretch supply. The closes stay within 3 % of the landed
+ones at ss, -40 C, 0.85 and 1.08 V and at ff, 85 C, 1.32 V, and are 6 % earlier at sf, -40 C, 0.75 V.
+The rises that the fall's devices load move later: WL_rw at ss, -40 C, 1.08 V by about 0.19 ns (the read
+access) and WL_w at ss, -40 C, 0.85 V by about 0.6 ns, inside the 25 ns high phase of 20 MHz.
+The DC row `replica_trip` (the detector's trip below Vtn) no longer describes this detector, which trips
+above VDD/2 on a replica that falls later than every real wordline; the transient row `fall_trip` takes
+its place at the same 30 points, with Vtn from the same constant-current definition.
+
+## CI levers measured on the rebuilt fall sequence
+
+The first 24 cycles of `macro_rw` at tt, 1.2 V, 100 MHz (16 writes and 8 reads; design runs, eight
+runs sharing the machine's eight cores, so the seconds compare only roughly; one run each):
+
+| deck | options | Newton iterations | accepted / rejected points | CPU s |
+|---|---|---|---|---|
+| landed periphery | Gear, KLU, chgtol 1e-15 (the decks') | 25,061 | 4,884 / 1,713 | 767 |
+| landed periphery | default chgtol | 16,120 | 2,506 / 506 | 519 |
+| landed periphery | chgtol 1e-15, trtol 20 | 17,224 | 3,066 / 960 | 509 |
+| landed periphery | chgtol 1e-15, reltol 2e-3 | 18,904 | 3,605 / 1,155 | 591 |
+| landed periphery | trapezoidal, chgtol 1e-15 | 17,225 | 3,321 / 914 | 538 |
+| landed periphery | chgtol 2e-15 | 19,865 | 3,797 / 1,159 | 591 |
+| landed periphery | chgtol 1e-15, vntol 1e-5, abstol 1e-11 | 24,518 | 4,879 / 1,708 | 720 |
+| landed periphery | chgtol 1e-15, bypass | 25,061 | 4,884 / 1,713 | 744 |
+| landed periphery | chgtol 1e-15, itl4 30 | 25,061 | 4,884 / 1,713 | 746 |
+| new fall sequence | chgtol 1e-15 | 23,018 | 4,698 / 1,573 | 675 |
+| new fall sequence | default chgtol | 13,601 | 2,506 / 652 | 433 |
+| new fall sequence | chgtol 1e-15, itl4 30 | 23,018 | 4,698 / 1,573 | 681 |
+| new fall sequence | chgtol 1e-15, reltol 2e-3 | 17,443 | 3,494 / 1,093 | 570 |
+| new fall sequence | chgtol 1e-15, reltol 4e-3 | 12,907 | 2,639 / 489 | 383 |
+
+Against the decks' options, the outputs' 50 % crossings in the eight reads move by at most 7.5 ps with
+reltol 2e-3, 21 ps with reltol 4e-3 and 24 ps with the default chgtol (about 1.0 ns after CLK). trtol
+scales chgtol's term too, so it gives up the small nodes' hold; trapezoidal integration with chgtol
+1e-15 stopped `macro_rw` at ss, -40 C, 0.75 V, 10 MHz ('Timestep too small' at 1.115 us, design run).
+reltol loosens the relative tolerances only and keeps chgtol's absolute one on the small nodes. Whole
+runs of the hard cases on the rebuilt fall sequence (design runs, one each):
+
+| options | macro_rw, fs, -40 C, 0.85 V, 20 MHz | macro_rw, ss, -40 C, 0.75 V, 10 MHz |
+|---|---|---|
+| chgtol 1e-15, reltol 4e-3 | stops at 679 ns ('Timestep too small', in a write, 4 ns after CLK rises) | not finished (stopped by hand once the other had failed) |
+| chgtol 1e-15, reltol 2e-3 | 0 wrong bits, 51,893 iterations, 1,653 s | 0 wrong bits, 54,598 iterations, 1,927 s |
+
+Run K took 70,900 and 72,800 iterations at those two points with the landed periphery and the default
+reltol. The shared options line (`benches/options.inc`) takes chgtol 1e-15 with reltol 2e-3; the macro,
+block and model decks include it.
+
+## The 0.05 ns hold misses four sigma at sf, -40 C, 0.75 V
+
+`benches/blocks/hold.sp` runs the whole control block (so the shared latch-clock stages carry all 21
+latches and their wires) with every input toggling 0.05 ns after every rising edge, and
+`measure/hold_mismatch.py` runs it for 200 fixed-seed mismatch samples, taking a sample's hold margin as
+the least, over inputs and both data edges, of the time from the close (the later of latch_open falling
+and latch_open_b rising through VDD/2) to the input's delay-chain output crossing VDD/2. Design runs on
+the rebuilt fall sequence, two samples at a time:
+
+| point | samples | mean | sigma | least | mean - 4 sigma | CPU |
+|---|---|---|---|---|---|---|
+| sf, -40 C, 0.75 V, 10 MHz | 200 | 0.144 ns | 0.050 ns | -0.0035 ns (seed 39, D13) | -0.055 ns | 3,103 s |
+| ss, -40 C, 0.85 V, 20 MHz | 11 (stopped) | 0.252 ns | 0.035 ns | 0.209 ns | 0.112 ns | |
+| ff, 85 C, 1.32 V, 100 MHz | 29 (stopped) | 0.081 ns | 0.0035 ns | 0.075 ns | 0.067 ns | |
+
+At sf, -40 C, 0.75 V the falling data edge is the weak one (median 149 ps against about 420 ps for the
+rising edge): the chain's stacked NMOS pull-downs are slow at the slow-NMOS corner, cold, while the close
+(LATCHBP, PMOS, fast corner for PMOS) is quick, and one draw in 200 lets the new value reach its latch
+3.5 ps before the close. The earlier evidence, 11 samples at that point with 75 ps or more, was too few.
+The stated hold is therefore not shown at four sigma at the 0.75 V stretch supply; the two points at
+0.85 and 1.32 V ran too few samples to say. The bench is not yet a row: at about 15 CPU seconds a
+sample it costs 52 CPU minutes a point, more than CI can give it (signoff/pending, `hold_mismatch`).
+A leaner bench (one input path with the latch clock's load lumped) and a chain whose falling edge lags
+more at the slow-NMOS corner are the next steps.
