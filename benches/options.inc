@@ -7,10 +7,9 @@
 * across such edges and no later step converges ('Timestep too small'). Measured: the default stops the
 * control bench at sf, -40 C, 0.75 V; with gmin = 1e-11 it stops there too and macro_rw at fs, -40 C,
 * 0.85 V and ss, -40 C, 0.75 V; chgtol = 5e-15 stops macro_rw at those two; 1e-15 runs them all.
-* reltol = 2e-3 loosens only the relative tolerances and keeps chgtol's hold on the small nodes: on the
-* first 24 cycles of macro_rw at tt, 1.2 V, 100 MHz it takes 0.76 times the iterations of the default
-* reltol and moves the outputs' crossings by 7.5 ps at most (under 1 %); it runs macro_rw through at fs,
-* -40 C, 0.85 V and at ss, -40 C, 0.75 V, where reltol = 4e-3 (0.56 times the iterations) stopped the
-* first ('Timestep too small' at 679 ns) and the default chgtol stops the control bench.
+* The default reltol (1e-3) stays: reltol = 2e-3 (0.76 times the iterations on the first 24 cycles of
+* macro_rw at tt, 1.2 V, 100 MHz) ran the own-supply checkerboard at all five corners, but stopped it at
+* ff, -40 C, 0.85 V (827 ns) and at ss, 85 C, 0.85 V (2.13 us), each during a write, and reltol = 4e-3
+* stopped it at fs, -40 C, 0.85 V (679 ns), also in a write (design notes).
 * The decks' maximum step, one period, takes 8 % fewer time points than per/20.
-.options method=gear klu chgtol=1e-15 reltol=2e-3
+.options method=gear klu chgtol=1e-15
