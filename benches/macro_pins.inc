@@ -6,9 +6,10 @@ VDDB vddb 0 {vdd}
 VSS vss 0 0
 
 * pin drivers: kit buffers fed by the pattern's PWL sources
-* Every input has the clock's driver and 10 fF of wire (50 um from its flip-flop), about the
-* CLK pin's gate load, so each pin lags its PWL edge as CLK does and the PWL times are the
-* pin times to within a few ps (macro_window measures them)
+* Every input has the clock's driver and 10 fF of wire (50 um from its flip-flop); the CLK pin's
+* own gates are about 12 fF, a data pin's about 1 fF, so CLK lags its PWL edge a little more than
+* an input does and the PWL times are the pin times to within about 20 ps (macro_window measures
+* them at the pins)
 XDCLK clk pclk vddb vss sg13g2_buf_4
 XDWE we pwe vddb vss sg13g2_buf_4
 CWWE we vss 10f

@@ -135,20 +135,24 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
        widened, the latch close kept within 3 % (design notes)
      - row fall_sequence (``macro_window``, ss, -40 C, 0.85 V, at most 2.0 ns), row fall_trip (the race
        against the real wordlines, ``benches/blocks/fall.sp``, 30 points), row setup_hold_50mhz
-     - @FALL_STATE@
+     - fixed: 1.852 ns at ss, -40 C, 0.85 V in the whole macro, the race at least 0.104 ns over 30
+       points, the 50 MHz window 0 wrong bits (runs V, README); the whole CI has not run on this commit
    * - CI does not fit a two-core machine: about 470 CPU minutes then, 918 in run K on a slower host
      - high
      - Cheaper transients: the crisper fall sequence, one shared options line (``benches/options.inc``),
        and the planted fault of crossed data columns aimed at the seven-cycle window bench
      - ``.ci/run``'s printed CPU minutes; the cost table in the README
-     - @CI_STATE@
+     - open: reltol 2e-3 stopped two ``macro_rw`` runs in run L, so the default reltol stays and the
+       rebuilt fall sequence's 8 % is the gain; ``ci_time`` in ``signoff/pending``
    * - A hold of 0.05 ns has no mismatch evidence: the latch clock is shared by 21 latches, each input's
        delay chain is its own
      - high
      - A bench of the input paths with the shared latch-clock stages and their load, 200 fixed-seed
        mismatch samples at each of the three window points, mean minus four sigma of the hold margin
-     - @HOLD_TEST@
-     - @HOLD_STATE@
+     - ``make hold-mismatch`` (``benches/blocks/hold.sp``, ``measure/hold_mismatch.py``, 200 samples a
+       point); not a row yet (52 CPU minutes a point)
+     - not met at sf, -40 C, 0.75 V: mean minus four sigma -0.055 ns, one sample of 200 3.5 ps short
+       (design runs); ``hold_mismatch`` in ``signoff/pending``
    * - The bank's CI budget contradicted the two-core figure
      - medium
      - The whole CI, the bank's rows with it, within 230 CPU minutes; the bank's all-words run a make target

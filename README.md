@@ -36,14 +36,25 @@ The datasheet for users of the macro, its model and its self-test is `doc/datash
 
 Every figure below comes from a run named in its row:
 
-- **Run K**: `.ci/run` in a fresh clone of commit 8de3aef, empty HOME, 8 cores to itself, 2026-12-25:
-  327 unit tests passed, the layout rule script passed, `signoff run` ended SIGNOFF PASS on `array.toml`
-  and on `sram16x16.toml` (47 of 47 rows, 20 of 20 goals, 4 of 4 planted faults caught), in 135 min 51 s
-  and 917.6 CPU minutes (below: this host is slow).
-- **Crossings**: `make crossings`, 2026-12-25, on commit a81a908, table in `doc/crossings.md`.
+- **Runs V**: `signoff sim` of each row's bench at every point that the row names, on commit 825f751 (the
+  rebuilt fall sequence, the shared options line at the default reltol), 2026-12-26, up to nine runs on the
+  8 cores, in `/tmp` folders. **The whole of CI has not run on this commit**: the planted faults were not
+  run through `signoff run` (the crossed-data-columns fault was applied by hand to a copy and the window
+  bench read 2 wrong bits), and rows whose runs did not finish say so.
+- **Run L**: `.ci/run` in a fresh clone of commit 4fd19df (the same circuits with reltol 2e-3 in the shared
+  options), empty HOME, 8 cores, 2026-12-26: 374 unit tests passed, the rule script passed, `array.toml`
+  SIGNOFF PASS (area 1,910.9 um2); of the twenty `macro_rw` runs twelve read back with 0 wrong bits and two
+  stopped ('Timestep too small', ff -40 C and ss 85 C at 0.85 V), so it was stopped by hand at 55 minutes
+  (design notes).
+- **Run K**: `.ci/run` on commit 8de3aef (the periphery before the fall-sequence rebuild), 2026-12-25:
+  SIGNOFF PASS on both configurations (47 of 47 rows, 4 of 4 planted faults) in 135 min 51 s and 917.6 CPU
+  minutes.
+- **Crossings**: `make crossings`, 2026-12-25, on commit a81a908, table in `doc/crossings.md` (the periphery
+  before the fall-sequence rebuild; not run again).
 - **Sweeps**: `make shmoo`, `make fmax`, `make access-sweep`, `make model-runs` and `make butterfly`,
-  2026-12-25, on commits b3b8730 to a81a908 (the same cells, decks and measurement scripts as run K),
-  recorded in `doc/data/` and drawn in the datasheet.
+  2026-12-25, on commits b3b8730 to a81a908 (the periphery before the fall-sequence rebuild, the decks before
+  the shared options line; not run again, `signoff/pending`), recorded in `doc/data/` and drawn in the
+  datasheet.
 - **Design runs**: single benches while designing, named in `doc/design-notes.md`.
 
 "Transistors, extracted array" is the whole macro in ngspice, every block as `sg13_lv` PSP devices, with
@@ -53,35 +64,39 @@ are driven and loaded by kit standard cells. "Schematic" is a hand-written netli
 
 | row | limit | figure | from | run |
 |---|---|---|---|---|
-| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array | J |
-| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array | J |
-| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | J |
-| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | 0 at all ten points, fs -40 C included (met) | transistors, extracted array | J |
-| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | J |
-| access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.354 ns at -40 C, 1.348 ns at 85 C (met) | transistors, extracted array | J |
-| access_ss_3ns (stretch) | 3 ns | 1.354 ns (met) | transistors, extracted array | J |
-| read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | J |
-| write margin, mean - 4 sigma, 0.85 V, worst of ten points | 50 mV | 113.9 mV at sf -40 C (met) | schematic bitcell, 200 samples a point | J |
-| array_leakage: per bit, ff 1.32 V 85 C | 2 nA | 1.669 nA (met) | extracted array | J |
-| idd_100mhz: tt 1.2 V 27 C, alternating W/R | 200 uA | 120.1 uA (met; 110.8 uA before the periphery rebuild) | transistors, extracted array | J |
-| setup_hold_slow: inputs valid only over the stated setup and hold, ss 0.85 V -40 C 20 MHz | 0 | 0 (met) | transistors, extracted array | J |
-| setup_hold_fast: same, ff 1.32 V 85 C 100 MHz | 0 | 0 (met) | transistors, extracted array | J |
-| setup_hold_low: same, sf 0.75 V -40 C 10 MHz | 0 | 0 (met) | transistors, extracted array | J |
-| setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 2.0 / 0.05 ns | 1.893 / 0.046 ns (met) | transistors, extracted array | J |
-| setup_pins_fast / hold_pins_fast | 2.0 / 0.05 ns | 1.859 / 0.045 ns (met) | transistors, extracted array | J |
-| setup_pins_low / hold_pins_low | 4.6 / 0.05 ns | 4.568 / 0.045 ns (met) | transistors, extracted array | J |
-| keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.9 mV (ff) and 1.7 mV (fs) | transistors, extracted array | J |
-| replica_trip: pass gates' Vtn less the replica detector's trip point, every corner, -40 and 85 C, 0.75, 0.85 and 1.32 V | 0 mV | 36.1 mV at ff 85 C 1.32 V, least of 30 points (met) | schematic detector and pass gates | J |
-| model_access: model read access against a whole-macro transient at the same corner and supply | 15 % | 1.35 % tt, 1.93 % ss, 1.08 % ff, 1.51 % sf, 1.56 % fs (met) | model, against transistors with the extracted array | J |
-| model_access_085v: the same at 0.85 V, 20 MHz | 15 % | 1.72 % tt, 2.06 % ss, 1.21 % ff, 1.89 % sf, 1.91 % fs (met) | model, against transistors with the extracted array | J |
-| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | J |
-| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | J |
-| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | J |
-| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | J |
-| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | J |
+| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array | V |
+| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array | V |
+| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf; not finished at fs (met where run) | transistors, extracted array | V |
+| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | -40 C: 0 at tt, ss, ff, sf, fs; 85 C: 0 at ss, ff; not finished at tt, sf, fs (met where run) | transistors, extracted array | V |
+| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | V |
+| access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.554 ns at -40 C, 1.556 ns at 85 C (met; 1.354 / 1.348 ns in run K) | transistors, extracted array | V |
+| access_ss_3ns (stretch) | 3 ns | 1.556 ns (met) | transistors, extracted array | V |
+| read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | K (the cell did not change) |
+| write margin, mean - 4 sigma, 0.85 V, worst of ten points | 50 mV | 113.9 mV at sf -40 C (met) | schematic bitcell, 200 samples a point | K (the cell did not change) |
+| array_leakage: per bit, ff 1.32 V 85 C | 2 nA | 1.669 nA (met) | extracted array | K (the array did not change) |
+| idd_100mhz: tt 1.2 V 27 C, alternating W/R | 200 uA | 137.7 uA (met; 120.1 uA in run K, before the fall-sequence rebuild) | transistors, extracted array | V |
+| setup_hold_slow: inputs valid only over the stated setup and hold, ss 0.85 V -40 C 20 MHz | 0 | 0 (met) | transistors, extracted array | V |
+| setup_hold_50mhz: the same at 50 MHz | 0 | 0 (met) | transistors, extracted array | V |
+| setup_hold_fast: same, ff 1.32 V 85 C 100 MHz | 0 | 0 (met) | transistors, extracted array | V |
+| setup_hold_low: same, sf 0.75 V -40 C 10 MHz | 0 | 0 (met) | transistors, extracted array | V |
+| setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 2.0 / 0.05 ns | 1.910 / 0.029 ns (met) | transistors, extracted array | V |
+| setup_pins_fast / hold_pins_fast | 2.0 / 0.05 ns | 1.864 / 0.040 ns (met) | transistors, extracted array | V |
+| setup_pins_low / hold_pins_low | 4.6 / 0.05 ns | 4.588 / 0.025 ns (met) | transistors, extracted array | V |
+| fall_sequence: CLK's fall to PCH_B low and both latch clocks open, ss 0.85 V -40 C | 2.0 ns | 1.852 ns (met; 7.8 ns before the rebuild, design runs) | transistors, extracted array | V |
+| fall_trip: the trip less the last real wordline below Vtn, every corner, -40 and 85 C, 0.75, 0.85 and 1.32 V | 0 ns | 0.104 ns at ff 85 C 1.32 V, least of 30 points (met) | `ctrl` and `rowdec` with row 0 (schematic) | V |
+| keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.5 mV (ff) and 1.4 mV (fs) | transistors, extracted array | V |
+| model_access: model read access against a whole-macro transient at the same corner and supply | 15 % | 1.70 % tt (met, runs V); ss, ff, sf and fs not run again (run K: 1.93, 1.08, 1.51, 1.56 %) | model, against transistors with the extracted array | V, K |
+| model_access_085v: the same at 0.85 V, 20 MHz | 15 % | 1.62 % tt (met, runs V); ss, ff, sf and fs not run again (run K: 2.06, 1.21, 1.89, 1.91 %) | model, against transistors with the extracted array | V, K |
+| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | K (the self-test did not change) |
+| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | K |
+| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | K |
+| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | K |
+| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | K |
 
-The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run: the least gap is
-0.98 ns (ff, 1.32 V, 100 MHz) and 2.15 ns at 0.85 V (ff, -40 C) (`wl_pch_gap_ns`, run K). The margin goals
+The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run of runs V: the least gap
+is 0.195 ns (ff, 1.32 V, 100 MHz) and 0.563 ns at 0.85 V (ff, -40 C) (`wl_pch_gap_ns`; 0.98 and 2.15 ns in
+run K: the rebuilt fall sequence starts the precharge sooner after the wordlines, as the race rows require).
+The margin goals
 per point (mean minus four sigma of 200 fixed-seed samples, run K; the cell is that of the earlier runs and
 its figures are unchanged):
 
@@ -107,9 +122,9 @@ table with the state of each finding.
 `layout/hdcell.tcl` paints the cell in Magic under the kit's ordinary logic rules: 3.90 x 1.44 um =
 5.62 um2 against the plan's budget of 8 um2. `layout/array.tcl` mirrors and tiles it into the 16 x 16
 array with three tap rows and the precharge row (`layout/hdtap.tcl`, `layout/precharge.tcl`): the core is
-62.40 x 29.26 um = 1,826 um2 (signoff's `array.area_um2`, the drawn bounding box with the VSS bus on the left, is 1,910.9 um2, run K). The
+62.40 x 29.26 um = 1,826 um2 (signoff's `array.area_um2`, the drawn bounding box with the VSS bus on the left, is 1,910.9 um2, runs K and L). The
 bitlines run vertically in Metal2, the wordlines horizontally in Metal3, VDD in Metal2 and VSS in Metal3;
-the cell file says why. Every n+ point outside a well is within 6.28 um of a substrate tie (run K; LU.b allows
+the cell file says why. Every n+ point outside a well is within 6.28 um of a substrate tie (runs K and L; LU.b allows
 20 um), measured by `layout/check_rules.py` (`make rules`), which also measures the wide-line spacing
 rules that the kit's deck misses in two cases (design notes).
 
@@ -125,41 +140,45 @@ netlist `build/signoff/array/netlists/array.spice`), against the schematic estim
 
 The wordlines carry three times their estimate (a 62.4 um row at minimum Metal3 pitch beside its pair
 and the VSS rail); the replica row in `ctrl` now loads its wordline with 24.5 fF, and the read access at
-ss, 1.08 V rose from 1.24 ns (the first cut's schematic array with estimated wires) to 1.354 ns (run K).
+ss, 1.08 V rose from 1.24 ns (the first cut's schematic array with estimated wires) to 1.354 ns (run K), and
+to 1.556 ns with the fall-sequence rebuild (runs V).
 
 ### Simulation cost
 
-CPU seconds of ngspice's analysis (its own `rusage`, run K, 8 runs to 8 cores; 34 ms a Newton iteration
-for the macro's equations at tt, 1.2 V), and the Newton iterations of `macro_rw` in thousands:
+CPU seconds of ngspice's analysis (its own `rusage`) and, for `macro_rw`, its Newton iterations in
+thousands: runs V on commit 825f751 (up to nine runs on the 8 cores; about 31 ms a Newton iteration), with
+run K's figures on the periphery before the rebuild beside them where they differ:
 
-| bench | tt | ss | ff | sf | fs |
+| `macro_rw` point | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro_rw`, own supply, 100 MHz (66 cycles) | 2,271 (67.3k) | 2,434 (71.8k) | 2,129 (63.3k) | 2,386 (68.0k) | 2,210 (64.8k) |
-| `macro_rw`, 0.85 V, 20 MHz, -40 C | 2,282 (67.6k) | 2,410 (70.9k) | 2,179 (64.1k) | 2,329 (69.6k) | 2,140 (70.9k) |
-| `macro_rw`, 0.85 V, 20 MHz, 85 C | 2,288 (62.1k) | 2,159 (67.9k) | 1,944 (60.9k) | 2,025 (63.3k) | 1,964 (64.8k) |
-| `macro_rw`, 0.75 V, 10 MHz | 2,295 (66.1k) | 2,162 (72.8k) | 1,838 (58.6k) | 2,056 (67.7k) | 2,019 (66.7k) |
-| `macro_words`, 1.2 V, 100 MHz (34 cycles) | 988 | | | | |
-| `macro_idd`, 1.2 V, 100 MHz (11 cycles) | 357 | | | | |
-| `macro_access`, 1.08 V, -40 / 85 C (6 cycles) | | 210 / 179 | | | |
-| `macro_window` (7 cycles) | | 306 (-40 C, 0.85 V) | 304 (85 C, 1.32 V) | 301 (-40 C, 0.75 V) | |
-| `macro_keeper`, 1.32 V, 85 C (3 cycles, one 15 us high phase) | | | 97 | | 124 |
-| `cell_margins`, one sample (2,000 in all) | 0.4 (ngspice's user time, one sample run again alone after run K) | | | | |
-| `detector`, one DC sweep (30 in all) | 0.3 (the same) | | | | |
-| `model_check`, its ngspice and Icarus processes at both supplies (its own `model_check_cpu_s`) | 892 | 1,050 | 908 | 977 | 886 |
-| `bist_sim`, `bist_reset` (Icarus) and `bist_flow` (OpenROAD, two threads, about 80 s wall) | seconds; the flow at most 2.6 CPU min | | | | |
+| `macro_rw`, own supply, 100 MHz (66 cycles) | 1,835 (62.2k) | 1,964 (66.5k) | 1,604 (58.8k) | 1,682 (62.9k) | not finished |
+| `macro_rw`, 0.85 V, 20 MHz, -40 C | 2,091 (66.0k) | 1,869 (68.4k) | 2,179 (62.6k) | 1,995 (65.7k) | 2,253 (67.1k) |
+| `macro_rw`, 0.85 V, 20 MHz, 85 C | not finished | 2,130 (64.1k) | 1,545 (58.1k) | not finished | not finished |
+| `macro_rw`, 0.75 V, 10 MHz | 1,782 (64.3k) | 2,344 (70.4k) | 1,618 (58.2k) | 1,988 (67.2k) | 1,826 (63.4k) |
 
-The twenty `macro_rw` runs take 725 CPU minutes (31 to 41 each). The host of run K is slow: the design
-runs of the same deck (design notes) took about 20 ms a Newton iteration, and in the datasheet's sweeps on
-this host a `macro_rw` run nearly alone took 30 CPU minutes. At tt, 1.2 V, 100 MHz the rebuilt
-periphery needs 67,322 iterations and 17,687 time points with chgtol 1e-15, against 67,754 and 17,606 for
-the periphery before it (its deck then, with the same options; design notes). An intermediate cut of the
-rebuild took 43,911 iterations there at ngspice's default chgtol, which stops the transients at other
-corners. The four planted faults of the macro rerun
-`setup_hold_slow`, `rw_words`, `idd_100mhz` and `bist_bench` once each (895 s in run K, one after
-another). Run K, the whole of CI in a fresh clone on 8 cores, took 135 min 51 s and 917.6 CPU minutes: on
-this host CI does not fit 120 minutes even on 8 cores, and on two cores it would need at least 459 minutes;
-`ci_time` stands in `signoff/pending` with its three recorded attempts. No row, corner, temperature, sample
-or cycle was dropped.
+| bench | runs V | run K |
+|---|---|---|
+| `macro_words`, tt 1.2 V, 100 MHz (34 cycles) | 1,106 | 988 |
+| `macro_idd`, tt 1.2 V, 100 MHz (11 cycles) | 378 | 357 |
+| `macro_access`, ss 1.08 V, -40 / 85 C (6 cycles) | 185 / 219 | 210 / 179 |
+| `macro_window` (7 cycles): ss -40 C 0.85 V 20 MHz / 50 MHz, ff 85 C 1.32 V, sf -40 C 0.75 V | 323 / 313 / 310 / 369 | 306 / - / 304 / 301 |
+| `macro_keeper`, 1.32 V, 85 C, ff / fs | 128 / 107 | 97 / 124 |
+| `fall`, 30 points (the DC sweep for Vtn and two cycles; new) | 1,314 in all | - (the DC `detector` bench took 9 s in all) |
+| `cell_margins`, one sample (2,000 in all) | not run again | 0.4 |
+| `model_check` a corner (its own `model_check_cpu_s`) | 868 (tt) | 886 to 1,050 |
+
+Levers measured on the first 24 cycles of `macro_rw` at tt, 1.2 V, 100 MHz, and the whole runs that decided
+them, are in the design notes ("CI levers measured on the rebuilt fall sequence"). Kept: the rebuilt fall
+sequence (62,211 iterations and 1,906 CPU s for the whole tt, 1.2 V run against run K's 67,322 and 2,271;
+design run); the planted fault of crossed data columns now runs the seven-cycle window bench instead of the
+34-cycle `macro_words` (the fault read 2 wrong bits there, applied by hand to a copy). Not kept: reltol
+2e-3 (47,101 iterations and 1,552 s at tt, 1.2 V in run L, 0.70 times run K's) stopped two of the twenty
+runs in run L, and reltol 4e-3, the default chgtol, trapezoidal integration and chgtol 5e-15 each stopped at
+least one hard case. The whole CI of this commit has not run; from runs V it needs about 930 CPU
+minutes (run K's 917.6, plus 22 for the fall bench's 30 points and 5 for the 50 MHz window, less about 11
+for the shorter planted fault; the `macro_rw` runs took about as long as run K's on this host), against
+the 230 that two cores allow in 120 minutes: `ci_time` stands in
+`signoff/pending`. No row, corner, temperature, sample or cycle was dropped.
 
 ## Use
 
@@ -213,15 +232,16 @@ supply), so that the row is decoded before WLEN rises. `macro_window` holds the 
 window, with their complement outside it, at ss, -40 C, 0.85 V, at ff, 85 C, 1.32 V and at sf, -40 C, 0.75 V,
 and reads back both the word addressed and the word a late latch would have written (rows setup_hold_slow,
 setup_hold_fast and setup_hold_low). All other macro benches change A, D and WE 0.05 ns after each rising
-edge, and every input pin has the clock pin's driver and about its load, so the bench's times are the pins'
-to within about 0.1 ns (the window bench measures them).
+edge, and every input pin has the clock pin's driver and 10 fF of wire (the CLK pin's own gates are about
+12 fF), so the bench's times are the pins' to within about 0.1 ns (the window bench measures them).
 
 | timing (from CLK at the pin, 50 %) | ss -40 C 0.85 V | ss 1.08 V | ff 85 C 1.32 V | 0.75 V (stretch) |
 |---|---|---|---|---|
 | setup of A, D, WE before CLK rises (stated) | 2.0 ns | 2.0 ns | 2.0 ns | 4.6 ns |
 | hold of A, D, WE after CLK rises (stated) | 0.05 ns | 0.05 ns | 0.05 ns | 0.05 ns |
-| CLK to WLEN (`ctrl` with `rowdec`, crossings) | 0.70 ns | | 0.14 ns | 0.83 ns (sf, -40 C) |
-| read access, last Q crossing (run K) | | 1.35 ns (-40 and 85 C) | | |
+| CLK to WLEN (`ctrl` with `rowdec`, crossings, before the fall-sequence rebuild) | 0.70 ns | | 0.14 ns | 0.83 ns (sf, -40 C) |
+| fall sequence, CLK's fall to PCH_B low and the latches open (window bench, runs V) | 1.85 ns | | 0.35 ns | 2.27 ns (sf, -40 C) |
+| read access, last Q crossing (runs V) | | 1.56 ns (-40 and 85 C) | | |
 
 ## Files
 

@@ -18,15 +18,24 @@ Every figure in this sheet names its source and its run:
 - **model**: `model/sram16x16_model.sv` with parameters that `model_check` measured at the same corner;
 - **logic**: the self-test in Icarus and through the kit's stock OpenROAD flow.
 
-- **Run K**: `.ci/run` (the whole of CI: unit tests, the layout rule script, `signoff run` of both
-  configurations) in a fresh clone of commit 8de3aef, empty HOME, 8 cores to itself, 2026-12-25.
+- **Runs V**: `signoff sim` of each row's bench at each point the row names, on commit 825f751 (the
+  periphery with the rebuilt fall sequence, the decks with the shared options line at the default reltol),
+  in `/tmp` folders, up to nine runs on the 8 cores, 2026-12-26. The whole of CI (`.ci/run`) has not run on
+  this commit; where a row's runs did not finish, the sheet says so.
+- **Run L**: `.ci/run` on commit 4fd19df (the same circuits with reltol 2e-3 in the shared options),
+  2026-12-26: stopped by hand after two `macro_rw` runs stopped (design notes); its twelve finished
+  checkerboard runs read back with 0 wrong bits.
+- **Run K**: `.ci/run` on commit 8de3aef, 2026-12-25 (the whole of CI: unit tests, the layout rule script,
+  `signoff run` of both configurations, SIGNOFF PASS): the periphery before the fall-sequence rebuild.
 - **Sweeps**: `make shmoo`, `make fmax`, `make access-sweep`, `make model-runs` and `make butterfly`,
   2026-12-25, each point one `signoff sim` run recorded in `doc/data/` with its folder and commit. They ran on
-  commits b3b8730 to a81a908, across which `cells/`, the decks, their stimulus and `measure/` did not change
-  (the later commits add the sf map's 0.60 V column and the recorded tables); a commit marked `+changes` had
-  one of those tables written but not yet committed. Up to eight runs shared the 8 cores, so their CPU
-  minutes are about 1.7 times those of a run alone.
-- **Crossings**: `make crossings`, 2026-12-25, on commit a81a908 (`doc/crossings.md`).
+  commits b3b8730 to a81a908, **the periphery before the fall-sequence rebuild and the decks before the
+  shared options line**, and have not run again on this macro (`signoff/pending`, `sweeps_rerun`); the
+  butterfly is the bitcell's alone and does not move. A commit marked `+changes` had one of those tables
+  written but not yet committed. Up to eight runs shared the 8 cores, so their CPU minutes are about 1.7
+  times those of a run alone.
+- **Crossings**: `make crossings`, 2026-12-25, on commit a81a908 (`doc/crossings.md`), the periphery before
+  the fall-sequence rebuild; not run again.
 
 ## Pins
 
@@ -40,8 +49,9 @@ Every figure in this sheet names its source and its run:
 | VDD, VSS | supply | 0.85 to 1.32 V |
 
 Drive the inputs from standard-cell outputs. The benches drive every pin with `sg13g2_buf_4` and give each
-input 10 fF of wire, about the CLK pin's own load, so that the inputs and the clock reach the pins with the
-same delay. Each Q drives one standard-cell input and about 10 fF of wire (the benches' load).
+input 10 fF of wire; the CLK pin's own gates are about 12 fF since the fall-sequence rebuild (a data pin's about
+1 fF), so the clock reaches its pin a little later than the inputs reach theirs, and the pin rows measure the
+window at the pins. Each Q drives one standard-cell input and about 10 fF of wire (the benches' load).
 
 ## Cycle
 
@@ -81,26 +91,28 @@ sampled at the next rising edge.
 
 The clocks are those at which the checkerboard rows ran (100 MHz at each corner's own supply of 1.08 to
 1.32 V, 20 MHz at 0.85 V), with a half-cycle high phase. The low phase must hold the fall sequence (the
-wordlines down, then WEN and OLE, then PCH_B, which reopens the input latches) and then the stated setup
-before the next rising edge. This sheet states no minimum phase yet: use a half-cycle clock at no more
-than the rated frequency. At 0.85 V, -40 C the checkerboard still passed at 60 MHz at ss and at 90 MHz at
-sf, and failed at 65 and 95 MHz (`make fmax`, below); at 60 MHz at ss the control block already lets a
-wordline that is not addressed rise to 0.54 V (design notes), so those clocks are no rating. 0.75 V at
-10 MHz is a stretch condition: the checkerboard passes there at every corner (run K), but it is outside the
-range this sheet guarantees.
+wordlines down; then WEN and OLE down and the input latches open; then PCH_B down) and then the stated
+setup before the next rising edge. At ss, -40 C, 0.85 V the fall sequence takes 1.85 ns in the whole
+macro (row fall_sequence, at most 2.0 ns, runs V), so a 50 MHz clock's 10 ns low phase holds it and the
+2.0 ns setup with room: the window bench at 50 MHz there reads back with 0 wrong bits (row setup_hold_50mhz,
+runs V). The sheet still rates 0.85 V at 20 MHz, the clock at which the checkerboard ran at every corner, and
+states no minimum phases yet (`signoff/pending`, `min_phases` and `fmax_corners`). 0.75 V at 10 MHz is a
+stretch condition: the checkerboard passes there at every corner runs V, but it is outside the range this
+sheet guarantees.
 
 ## Setup and hold
 
-| timing at the pins, from CLK 50 % | 0.85 to 1.32 V | 0.75 V (stretch) | how it was shown |
+| supply | setup of A, D, WE before CLK rises | hold after CLK rises | the rows that hold them (runs V) |
 |---|---|---|---|
-| setup of A, D, WE before CLK rises | 2.0 ns | 4.6 ns | the far-end wordline rises no later than with inputs settled long before: within 25 ps at ss, -40 C, 0.85 V (2.0 ns) and at ss, -40 C, 0.75 V (4.6 ns), control bench, design runs |
-| hold of A, D, WE after CLK rises | 0.05 ns | 0.05 ns | see below |
+| 0.85 V | 2.0 ns | 0.05 ns | setup_hold_slow (ss, -40 C, 20 MHz) and setup_hold_50mhz (ss, -40 C, 50 MHz): 0 wrong bits; the bench's window at the pins 1.910 ns of setup and 0.029 ns of hold (at 20 and at 50 MHz) |
+| 1.08 V | 2.0 ns | 0.05 ns | no window row at this supply; it lies between the two points above and below, and rw_corners at ss and sf (1.08 V, 100 MHz) and access_ss change the inputs 0.05 ns after each edge: 0 wrong bits |
+| 1.32 V | 2.0 ns | 0.05 ns | setup_hold_fast (ff, 85 C, 100 MHz): 0 wrong bits; window at the pins 1.864 / 0.040 ns |
+| 0.75 V (stretch) | 4.6 ns | 0.05 ns | setup_hold_low (sf, -40 C, 10 MHz): 0 wrong bits; window at the pins 4.588 / 0.025 ns |
 
-`macro_window` holds the inputs valid only over the stated window, with their complement outside it, at
-ss, -40 C, 0.85 V, 20 MHz, at ff, 85 C, 1.32 V, 100 MHz and at sf, -40 C, 0.75 V, 10 MHz, and reads back
-both the words addressed and the words a late latch would have written: 0 wrong bits at all three (rows setup_hold_slow,
-setup_hold_fast and setup_hold_low, run K). The window that the bench gives at the pins is held to the stated
-setup and to 0.05 ns of hold by the pin rows (widest setup 1.893, 1.859 and 4.568 ns, widest hold 0.046, 0.045 and 0.045 ns at the three points). Every other macro bench changes its inputs 0.05 ns
+Timing at the pins is from CLK's 50 % crossing. `macro_window` holds the inputs valid only over the stated
+window, with their complement outside it, and reads back both the words addressed and the words a late latch
+would have written. The pin rows hold the window that the bench gives at the pins to the stated setup and
+to 0.05 ns of hold (setup_pins_*, hold_pins_*). Every other macro bench changes its inputs 0.05 ns
 after each rising edge, so every checkerboard row also runs at the stated hold. The control block alone
 passes at every crossing with the same 0.05 ns hold, sf, -40 C, 0.75 V included (`doc/crossings.md`, on the
 periphery before the fall-sequence rebuild). Under mismatch the hold is shown only in part: over 200
@@ -116,24 +128,27 @@ wordline rises late and the read access grows; the stated setup leaves it unchan
 
 ## Characteristics
 
-Unless a row says otherwise: transistors, extracted array, run K. Limits are the specification's.
+Unless a row says otherwise: transistors, extracted array, runs V. Limits are the specification's.
 
 **Function** — the checkerboard and its inverse written to all 16 words and read back (wrong bits):
 
 | condition | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| own supply and temperature (1.2 / 1.08 / 1.32 / 1.08 / 1.32 V), 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
+| own supply and temperature (1.2 / 1.08 / 1.32 / 1.08 / 1.32 V), 100 MHz | 0 | 0 | 0 | 0 | n/f | 0 |
 | 0.85 V, 20 MHz, -40 C | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.85 V, 20 MHz, 85 C | 0 | 0 | 0 | 0 | 0 | 0 |
+| 0.85 V, 20 MHz, 85 C | n/f | 0 | 0 | n/f | n/f | 0 |
 | 0.75 V, 10 MHz, own temperature (stretch) | 0 | 0 | 0 | 0 | 0 | 0 |
 | 16 distinct words, 1.2 V, 27 C, 100 MHz | 0 | | | | | 0 |
+
+n/f: the run had not finished when this sheet was written (runs V, commit 825f751); the same points read
+back with 0 wrong bits in run K, on the periphery before the rebuild, and are listed in `signoff/pending`.
 
 **Timing** — read access from CLK (50 %) to the last crossing of the slowest Q:
 
 | corner, supply, temperature | transistors, extracted | model | model error | limit |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C | 1.3544 ns | 1.328 ns | 1.93 % | 4 ns (stretch 3 ns) |
-| ss, 1.08 V, 85 C | 1.3482 ns | | | 4 ns (stretch 3 ns) |
+| ss, 1.08 V, -40 C | 1.5542 ns (runs V; 1.3544 ns in run K) | 1.328 ns (run K) | 1.93 % (run K) | 4 ns (stretch 3 ns) |
+| ss, 1.08 V, 85 C | 1.5556 ns (runs V; 1.3482 ns in run K) | | | 4 ns (stretch 3 ns) |
 | tt, 1.20 V, 27 C | 0.823 ns | 0.812 ns | 1.35 % | model: 15 % |
 | ff, 1.32 V, 85 C | 0.577 ns | 0.571 ns | 1.08 % | model: 15 % |
 | sf, 1.08 V, -40 C | 1.054 ns | 1.038 ns | 1.51 % | model: 15 % |
@@ -144,25 +159,31 @@ Unless a row says otherwise: transistors, extracted array, run K. Limits are the
 | sf, 0.85 V, -40 C, 20 MHz | 2.379 ns | 2.334 ns | 1.89 % | model: 15 % |
 | fs, 0.85 V, 85 C, 20 MHz | 1.939 ns | 1.902 ns | 1.91 % | model: 15 % |
 
-The transistor figures at 0.85 V and at the own supply away from ss come from `model_check`'s own
-whole-macro transients (the same `macro_access` pattern). The model's delays at tt, 1.2 V are 0.428 (clock to
-wordline) + 0.127 (bitline to the sense trip point) + 0.258 ns (sense to Q); at ss, 1.08 V 0.682 + 0.215 +
-0.432 ns.
+The transistor figures at 0.85 V and at the own supply away from ss, and every model figure, come from
+`model_check`'s own whole-macro transients (the same `macro_access` pattern) in run K, on the periphery
+before the fall-sequence rebuild. `model_check` at tt ran again on commit 825f751 (runs V): the transistors'
+access there is 0.958 ns at 1.2 V and 2.372 ns at 0.85 V, the model's 0.942 and 2.333 ns, errors 1.70 % and
+1.62 % (limit 15 %); the other four corners have not run again. The model's delays at tt, 1.2 V are now
+0.558 (clock to wordline) + 0.126 (bitline to the sense trip point) + 0.258 ns (sense to Q), 0.428 + 0.127 +
+0.258 ns before the rebuild (`model/params_tt.txt`, written by that run).
 
 **Power**:
 
 | figure | tt | ss | ff | sf | fs | source | limit |
 |---|---|---|---|---|---|---|---|
-| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 120.1 uA | | | | | transistors, extracted | 200 uA |
-| the same pattern at each corner's own supply and temperature, 100 MHz | 118.6 uA | 101.4 uA | 139.4 uA | 103.1 uA | 133.9 uA | model (block runs) | |
-| array leakage a bit, 1.32 V, 85 C, wordlines low, bitlines precharged | | | 1.669 nA | | | extracted array | 2 nA |
+| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 137.7 uA (runs V; 120.1 uA in run K) | | | | | transistors, extracted | 200 uA |
+| the same pattern at each corner's own supply and temperature, 100 MHz (run K, the periphery before the rebuild) | 118.6 uA | 101.4 uA | 139.4 uA | 103.1 uA | 133.9 uA | model (block runs) | |
+| array leakage a bit, 1.32 V, 85 C, wordlines low, bitlines precharged (run K; the array and its deck did not change) | | | 1.669 nA | | | extracted array | 2 nA |
 
-The model's energy a cycle of that pattern at tt, 1.2 V is 1.423 pJ (118.6 uA), 1.3 % below the
-transistors' 120.1 uA: it counts both kinds of write, the pins' toggles and the sense stages' share of the
-precharge, which left it 20 % low before (design notes). The supply current rose from 110.8 uA with the
-periphery rebuild, mostly in the input delays (6.9 fJ a toggle at tt).
+The model's energy a cycle of that pattern at tt, 1.2 V is 1.640 pJ (136.7 uA, runs V), 0.7 % below the
+transistors' 137.7 uA (1.423 pJ and 118.6 uA against 120.1 uA in run K): it counts both kinds of write, the pins' toggles and the sense stages' share of the
+precharge, which left it 20 % low before (design notes); the model's figures at the other corners in the
+table are run K's, on the periphery before the fall-sequence rebuild. The supply current rose from 110.8 uA with the periphery rebuild, mostly in the
+input delays (6.9 fJ a toggle at tt), and from 120.1 to 137.7 uA with the fall-sequence rebuild, in its
+wider WLEN driver, wordline gates, precharge stack and enable drivers (design notes).
 
-**Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run K):
+**Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run K; the bitcell
+and its deck did not change):
 
 | point | tt -40 | tt 85 | ss -40 | ss 85 | ff -40 | ff 85 | sf -40 | sf 85 | fs -40 | fs 85 | limit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -172,9 +193,25 @@ periphery rebuild, mostly in the input delays (6.9 fJ a toggle at tt).
 The model's supply floor `vmin` (the higher supply where a fit of mean minus four sigma reaches zero) is
 0.43 V (tt), 0.54 V (ss), 0.37 V (ff), 0.60 V (sf) and 0.37 V (fs) (run K).
 
-**Replica detector**: its trip point (the replica wordline's level where its output crosses VDD/2, DC) lies
-below the pass gates' Vtn (100 nA x W/L at 50 mV, the lower of PG_rw and PG_w) at every corner, both
-temperature ends and 0.75, 0.85 and 1.32 V: the least margin is 36.1 mV, at ff, 85 C, 1.32 V, and 104 mV or more at 0.85 V (row replica_trip, run K; `make trip`).
+**Fall sequence and replica race** — the fall bench (`ctrl` and `rowdec` with row 0's cells and wires, a
+write and a read of word 0; runs V), at every corner, both temperature ends and three supplies. The fall
+sequence runs from CLK's fall to the last of PCH_B falling and both latch clocks opening; the race is the
+time from the last real wordline going below the pass gates' Vtn (100 nA x W/L at 50 mV, the lower of
+PG_rw and PG_w) to the trip (the first of WEN, OLE and PCH_B falling or latch_open rising), the least of the
+write's and the read's fall (row fall_trip, at least 0):
+
+| fall sequence / race (ns) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| 0.75 V, -40 C | 2.17 / 0.900 | 3.52 / 1.506 | 1.42 / 0.560 | 2.23 / 0.957 | 2.26 / 0.872 |
+| 0.75 V, 85 C | 1.59 / 0.617 | 2.43 / 0.984 | 1.12 / 0.403 | 1.62 / 0.645 | 1.66 / 0.609 |
+| 0.85 V, -40 C | 1.29 / 0.510 | 1.85 / 0.755 | 0.92 / 0.349 | 1.30 / 0.530 | 1.33 / 0.500 |
+| 0.85 V, 85 C | 1.08 / 0.403 | 1.51 / 0.591 | 0.81 / 0.280 | 1.09 / 0.415 | 1.12 / 0.401 |
+| 1.32 V, -40 C | 0.39 / 0.134 | 0.46 / 0.168 | 0.32 / 0.105 | 0.38 / 0.136 | 0.39 / 0.133 |
+| 1.32 V, 85 C | 0.42 / 0.136 | 0.50 / 0.174 | 0.34 / 0.104 | 0.41 / 0.137 | 0.42 / 0.135 |
+
+The least race is 0.104 ns, at ff, 85 C, 1.32 V (row fall_trip, at least 0, runs V; `make fall`). The
+sequence is longest at ss, -40 C: 1.85 ns at 0.85 V and 3.52 ns at the 0.75 V stretch supply; in the whole
+macro the window bench gives 1.85 ns there (row fall_sequence).
 
 **Self-test** (logic, run K): its bench on the model reports 0 failed checks over nine cases (fault-free at
 1.2 V and at 0.85 V with the model's 0.85 V delays, stuck-at 0 and 1, a bit that cannot rise, coupling faults
@@ -200,6 +237,11 @@ its own temperature, with the straight lines that the model fits from 0.40 to 0.
 where the higher of the two reaches zero. The bars are the specification's limits at 0.85 V (30 and 50 mV,
 taken over 200 samples by the sign-off rows). Schematic bitcell, `make model-runs` (runs in
 `build/sweeps/model`, 2026-12-25; doc/data/model.csv).
+
+The access, map and highest-clock curves below were made on the periphery before the fall-sequence rebuild
+(Sweeps, above); the rebuild moved the read access at ss, 1.08 V from 1.354 to 1.556 ns (runs V), and
+the fall sequence that set the map's 0.60 V floor and the highest clocks is now far shorter. They stand
+until they run again.
 
 ![access against supply](img/access.png)
 
@@ -275,8 +317,10 @@ inverter's trip point, and 30 fixed-seed mismatch bitcells at seven supplies for
 the parameter file, runs the model in Icarus at both supplies and half-way between, and compares the model's
 read access with whole-macro transients that it runs itself at both supplies (never its block runs):
 `access_error_pct` at the corner's supply and `access_error_085v_pct` at 0.85 V, each held to 15 % at every
-corner (1.1 to 1.9 % at the corners' own supplies and 1.2 to 2.1 % at 0.85 V, run K). Its energy a cycle of the `macro_idd` pattern at tt, 1.2 V, 100 MHz is
-1.423 pJ against 1.440 pJ from `macro_idd` (120.1 uA x 1.2 V / 100 MHz), -1.3 %.
+corner (1.1 to 1.9 % at the corners' own supplies and 1.2 to 2.1 % at 0.85 V in run K, on the periphery
+before the fall-sequence rebuild; 1.70 and 1.62 % at tt on this commit, runs V). Its energy a cycle of the
+`macro_idd` pattern at tt, 1.2 V, 100 MHz is 1.640 pJ against 1.652 pJ from `macro_idd` (137.7 uA x 1.2 V /
+100 MHz), -0.7 % (runs V).
 
 The model's floor is the cell's: at sf, -40 C its `vmin_v` is 0.60 V, where the whole macro at 20 MHz fails
 too, but through its fall sequence, not its cells (the map above); at 27 and 85 C the macro passes at
@@ -313,11 +357,16 @@ ahead of this block's clock tree.
 
 These stand in `signoff/pending`, which CI prints, each with its reason and its best figure:
 
-- CI's time: the twenty `macro_rw` runs need a charge tolerance of 1e-15 C, which costs half again the
-  Newton iterations of ngspice's default, and three recorded attempts with the default or milder settings
-  stopped transients (design notes). Run K took 135 min 51 s and 917.6 CPU minutes on 8 cores of a slow
-  host, so the whole CI fits neither that host's 8 cores nor a two-core machine within 120 minutes.
+- CI's time: the twenty `macro_rw` runs still need a charge tolerance of 1e-15 C at the default reltol; the
+  rebuilt fall sequence saves about 8 % of their iterations, and every milder setting tried stopped at least
+  one transient (design notes). The whole CI has not run on this commit; run K took 135 min 51 s and 917.6
+  CPU minutes on 8 cores of a slow host, so it fits neither that host's 8 cores nor a two-core machine
+  within 120 minutes.
+- The 0.05 ns hold under mismatch: mean minus four sigma is -0.055 ns at sf, -40 C, 0.75 V (200 samples), and
+  too few samples ran at 0.85 and 1.32 V; the bench is a make target, not yet a row.
+- The highest clock at 0.85 V at all five corners and both temperature ends, and the minimum clock phases
+  t_CH,min and t_CL,min at 0.85, 1.08 and 1.32 V, are not measured on this periphery yet.
+- The map, the access sweep, the model runs and the crossings table are the periphery's before the
+  fall-sequence rebuild (Sweeps and Crossings, above).
 
-Not built yet, and so not stated here: minimum clock phases, a fall sequence that is short at low supply
-(it sets the highest clock at 0.85 V and the floor at sf, -40 C above), a bench of the hold under mismatch
-with its own rows, and the drawn periphery.
+Not built yet, and so not stated here: the drawn periphery.

@@ -369,6 +369,13 @@ sequence is 3.54 ns at ss, -40 C, 0.75 V, the stretch supply. The closes stay wi
 ones at ss, -40 C, 0.85 and 1.08 V and at ff, 85 C, 1.32 V, and are 6 % earlier at sf, -40 C, 0.75 V.
 The rises that the fall's devices load move later: WL_rw at ss, -40 C, 1.08 V by about 0.19 ns (the read
 access) and WL_w at ss, -40 C, 0.85 V by about 0.6 ns, inside the 25 ns high phase of 20 MHz.
+What the rebuild costs, in the whole macro on commit 825f751 (runs V, `signoff sim`): the supply current of
+`macro_idd` at tt, 1.2 V, 100 MHz rose from 120.1 to 137.7 uA (limit 200 uA), about 0.2 pJ a cycle in the
+wider WLEN driver and wordline gates, the precharge stack and the enable drivers; the read access at ss,
+1.08 V rose from 1.354 to 1.556 ns at -40 C and from 1.348 to 1.556 ns at 85 C (limit 4 ns, stretch 3 ns),
+the later WL_rw rise. The window bench gives the same windows at the pins as before within 0.02 ns and 0
+wrong bits at all three points and at 50 MHz; its fall sequence is 1.85 ns at ss, -40 C, 0.85 V, 0.35 ns at
+ff, 85 C, 1.32 V and 2.27 ns at sf, -40 C, 0.75 V.
 The DC row `replica_trip` (the detector's trip below Vtn) no longer describes this detector, which trips
 above VDD/2 on a replica that falls later than every real wordline; the transient row `fall_trip` takes
 its place at the same 30 points, with Vtn from the same constant-current definition.
@@ -408,8 +415,18 @@ runs of the hard cases on the rebuilt fall sequence (design runs, one each):
 | chgtol 1e-15, reltol 2e-3 | 0 wrong bits, 51,893 iterations, 1,653 s | 0 wrong bits, 54,598 iterations, 1,927 s |
 
 Run K took 70,900 and 72,800 iterations at those two points with the landed periphery and the default
-reltol. The shared options line (`benches/options.inc`) takes chgtol 1e-15 with reltol 2e-3; the macro,
-block and model decks include it.
+reltol. The control bench at sf, -40 C, 0.75 V, 10 MHz, where the default chgtol had stopped, also ran
+through with reltol 2e-3 (0 errors, design run).
+
+With reltol 2e-3 in the shared options line, run L (`.ci/run` in a fresh clone of commit 4fd19df, empty
+HOME, 8 cores, 2026-12-26) passed the 374 unit tests, the rule script and `array.toml`, and of the twenty
+`macro_rw` runs finished twelve with 0 wrong bits (the five own-supply runs at 100 MHz and seven at 0.85 V;
+tt, 1.2 V, 100 MHz took 47,101 iterations and 1,552 CPU s against run K's 67,322 and 2,271), but two
+stopped with 'Timestep too small', each in a write: ff, -40 C, 0.85 V at 827 ns (2 ns after CLK rose) and
+ss, 85 C, 0.85 V at 2.13 us (3.5 ns after CLK rose). That fails rw_085v, so run L was stopped by hand after
+55 minutes. Three of reltol's hard cases had passed and two others failed: a loosened relative tolerance
+does not keep the write's flips out of long steps. The shared options line went back to the default
+reltol (commit 825f751); the decks keep the include.
 
 ## The 0.05 ns hold misses four sigma at sf, -40 C, 0.75 V
 
@@ -435,3 +452,13 @@ The stated hold is therefore not shown at four sigma at the 0.75 V stretch suppl
 sample it costs 52 CPU minutes a point, more than CI can give it (signoff/pending, `hold_mismatch`).
 A leaner bench (one input path with the latch clock's load lumped) and a chain whose falling edge lags
 more at the slow-NMOS corner are the next steps.
+
+With the default reltol again, runs V (`signoff sim` of each row's bench on commit 825f751, up to nine runs on
+the 8 cores) read the checkerboard back with 0 wrong bits at the 16 of the twenty `macro_rw` points that
+finished before these notes were written, ff, -40 C and ss, 85 C at 0.85 V among them. Their Newton
+iterations against run K's at the same points: tt, 1.2 V 62,211 (67,322); ss, 0.75 V 70,379 (72,800);
+ff, -40 C, 0.85 V 62,595 (64,100); ss, 85 C, 0.85 V 64,126 (67,900); fs, -40 C, 0.85 V 67,095 (70,900):
+the rebuilt fall sequence saves 3 to 8 %, and the CPU seconds a run were about run K's on this host (about
+31 to 35 ms an iteration with nine runs at once). The whole CI of this commit would take about 930 CPU
+minutes, so `ci_time` stays open: the next lever is the write's own step (the stops with a loosened reltol
+all came 2 to 4 ns after CLK rose in a write).
