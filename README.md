@@ -66,8 +66,8 @@ are driven and loaded by kit standard cells. "Schematic" is a hand-written netli
 |---|---|---|---|---|
 | rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array | V |
 | rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array | V |
-| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf; not finished at fs (met where run) | transistors, extracted array | V |
-| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | -40 C: 0 at tt, ss, ff, sf, fs; 85 C: 0 at ss, ff; not finished at tt, sf, fs (met where run) | transistors, extracted array | V |
+| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | V |
+| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | -40 C: 0 at tt, ss, ff, sf, fs; 85 C: 0 at tt, ss, ff, sf; not finished at fs (met where run) | transistors, extracted array | V |
 | rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | V |
 | access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.554 ns at -40 C, 1.556 ns at 85 C (met; 1.354 / 1.348 ns in run K) | transistors, extracted array | V |
 | access_ss_3ns (stretch) | 3 ns | 1.556 ns (met) | transistors, extracted array | V |
@@ -151,9 +151,9 @@ run K's figures on the periphery before the rebuild beside them where they diffe
 
 | `macro_rw` point | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro_rw`, own supply, 100 MHz (66 cycles) | 1,835 (62.2k) | 1,964 (66.5k) | 1,604 (58.8k) | 1,682 (62.9k) | not finished |
+| `macro_rw`, own supply, 100 MHz (66 cycles) | 1,835 (62.2k) | 1,964 (66.5k) | 1,604 (58.8k) | 1,682 (62.9k) | 1,743 (59.9k) |
 | `macro_rw`, 0.85 V, 20 MHz, -40 C | 2,091 (66.0k) | 1,869 (68.4k) | 2,179 (62.6k) | 1,995 (65.7k) | 2,253 (67.1k) |
-| `macro_rw`, 0.85 V, 20 MHz, 85 C | not finished | 2,130 (64.1k) | 1,545 (58.1k) | not finished | not finished |
+| `macro_rw`, 0.85 V, 20 MHz, 85 C | 1,785 (60.5k) | 2,130 (64.1k) | 1,545 (58.1k) | 1,566 (59.3k) | not finished |
 | `macro_rw`, 0.75 V, 10 MHz | 1,782 (64.3k) | 2,344 (70.4k) | 1,618 (58.2k) | 1,988 (67.2k) | 1,826 (63.4k) |
 
 | bench | runs V | run K |

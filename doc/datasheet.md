@@ -134,9 +134,9 @@ Unless a row says otherwise: transistors, extracted array, runs V. Limits are th
 
 | condition | tt | ss | ff | sf | fs | limit |
 |---|---|---|---|---|---|---|
-| own supply and temperature (1.2 / 1.08 / 1.32 / 1.08 / 1.32 V), 100 MHz | 0 | 0 | 0 | 0 | n/f | 0 |
+| own supply and temperature (1.2 / 1.08 / 1.32 / 1.08 / 1.32 V), 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 | 0.85 V, 20 MHz, -40 C | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.85 V, 20 MHz, 85 C | n/f | 0 | 0 | n/f | n/f | 0 |
+| 0.85 V, 20 MHz, 85 C | 0 | 0 | 0 | 0 | n/f | 0 |
 | 0.75 V, 10 MHz, own temperature (stretch) | 0 | 0 | 0 | 0 | 0 | 0 |
 | 16 distinct words, 1.2 V, 27 C, 100 MHz | 0 | | | | | 0 |
 

@@ -454,8 +454,8 @@ A leaner bench (one input path with the latch clock's load lumped) and a chain w
 more at the slow-NMOS corner are the next steps.
 
 With the default reltol again, runs V (`signoff sim` of each row's bench on commit 825f751, up to nine runs on
-the 8 cores) read the checkerboard back with 0 wrong bits at the 16 of the twenty `macro_rw` points that
-finished before these notes were written, ff, -40 C and ss, 85 C at 0.85 V among them. Their Newton
+the 8 cores) read the checkerboard back with 0 wrong bits at the 19 of the twenty `macro_rw` points that
+finished before these notes were written (fs, 85 C, 0.85 V had not), ff, -40 C and ss, 85 C at 0.85 V among them. Their Newton
 iterations against run K's at the same points: tt, 1.2 V 62,211 (67,322); ss, 0.75 V 70,379 (72,800);
 ff, -40 C, 0.85 V 62,595 (64,100); ss, 85 C, 0.85 V 64,126 (67,900); fs, -40 C, 0.85 V 67,095 (70,900):
 the rebuilt fall sequence saves 3 to 8 %, and the CPU seconds a run were about run K's on this host (about
