@@ -41,16 +41,16 @@ pending:
 crossings: layout
 	$(PYTHON) benches/crossings.py
 
-# the fall sequence and the replica detector's race against the real wordlines: the 30 points of row
-# fall_trip, two at a time (about 10 CPU minutes)
-# the input latches' hold under mismatch: 200 fixed-seed samples of ctrl at each of the three window points
-# (about 52 CPU minutes a point, two runs at a time; not part of test)
+# the input latches' hold under mismatch (rows hold_*): one input path, 200 fixed-seed samples at each of the
+# three window points (about 4 CPU minutes a point)
 .PHONY: hold-mismatch
 hold-mismatch:
-	signoff sim signoff/sram16x16.toml hold_mismatch --corner ss --at vdd=0.85 --at temp=-40 --at fclk=20e6 --samples 0 --out build/hold/slow
-	signoff sim signoff/sram16x16.toml hold_mismatch --corner ff --at vdd=1.32 --at temp=85 --at fclk=100e6 --samples 0 --out build/hold/fast
-	signoff sim signoff/sram16x16.toml hold_mismatch --corner sf --at vdd=0.75 --at temp=-40 --at fclk=10e6 --samples 0 --out build/hold/low
+	signoff sim -j 2 signoff/sram16x16.toml hold --corner ss --at vdd=0.85 --at temp=-40 --at fclk=20e6 --samples 200 --out build/hold/slow
+	signoff sim -j 2 signoff/sram16x16.toml hold --corner ff --at vdd=1.32 --at temp=85 --at fclk=100e6 --samples 200 --out build/hold/fast
+	signoff sim -j 2 signoff/sram16x16.toml hold --corner sf --at vdd=0.75 --at temp=-40 --at fclk=10e6 --samples 200 --out build/hold/low
 
+# the fall sequence and the replica detector's race against the real wordlines: the 30 points of row
+# fall_trip, two at a time (about 10 CPU minutes)
 .PHONY: fall
 fall:
 	signoff sim -j 2 signoff/sram16x16.toml fall --corner tt,ss,ff,sf,fs --at vdd=0.75,0.85,1.32 --at temp=-40,85 --out build/fall

@@ -67,3 +67,19 @@ def test_fall_bench_stimulus_matches_generator():
 
     assert (ROOT / "benches" / "blocks" / "fall.pwl").read_text() == gen_fall.pwl_text()
     assert (ROOT / "benches" / "blocks" / "fall.ic").read_text() == gen_fall.ic_text()
+
+
+def test_hold_bench_matches_generator():
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import gen_hold  # noqa: E402
+
+    assert (ROOT / "benches" / "blocks" / "hold.sp").read_text() == gen_hold.deck_text()
+
+
+def test_hold_bench_takes_ctrl_sizes():
+    # the bench's sampled path and latch clocks are ctrl's own device lines
+    deck = (ROOT / "benches" / "blocks" / "hold.sp").read_text().splitlines()
+    ctrl = (ROOT / "cells" / "ctrl.spice").read_text().splitlines()
+    for name in ("XLATCHN0", "XLATCHP0", "XLATCHBN", "XLATCHBP", "XD0N1A", "XD0P2B", "XD0TN", "XD0TP", "XD0BN", "XD0BP",
+                 "XCLOCKN"):
+        assert [line for line in deck if line.startswith(name + " ")] == [line for line in ctrl if line.startswith(name + " ")]

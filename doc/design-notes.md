@@ -453,6 +453,45 @@ sample it costs 52 CPU minutes a point, more than CI can give it (signoff/pendin
 A leaner bench (one input path with the latch clock's load lumped) and a chain whose falling edge lags
 more at the slow-NMOS corner are the next steps.
 
+### A bench of one input path, and chains with doubled pull-downs
+
+The bench is now one data input (D0: its pin driver, delay chain and latch) with the latch-clock stages
+and the other 20 latches as their load, typed by `benches/blocks/gen_hold.py` from `cells/gen_ctrl.py`'s
+own device tables; signoff runs it once a sample (rows hold_mean_*, hold_sigma_* and their goals), about
+1.2 CPU seconds a sample and 4 CPU minutes for 200 at sf, -40 C, 0.75 V. Its figure is the least margin of
+the sample's three edges (a rise from rest, a fall and a rise, each after a toggle). The 20 other paths are
+one path with every device multiplied (m = 20): with fingers (ng = 20) in place of m, the close came 12
+and 28 ps early (latch_open, latch_open_b) against 20 separate paths, and with m it came within 9 ps.
+Nominal, sf, -40 C, 0.75 V, on the first chains, the lean bench gave a margin of 0.254 ns for the falling
+input and 0.518 ns for the rising one, against 0.249 and 0.512 ns for D0 in the whole control block.
+
+Runs H (design runs, `signoff sim ... hold --samples 200`, two or three at a time; mean, sigma and mean -
+4 sigma of the least margin, ns):
+
+| chains | point | mean | sigma | mean - 4 sigma |
+|---|---|---|---|---|
+| first cut (one 0.16 um NMOS finger, 2.8 fF a stage) | sf, -40 C, 0.75 V | 0.262 | 0.088 | -0.089 |
+| first cut | ss, -40 C, 0.85 V | 0.354 | 0.061 | 0.109 |
+| first cut | ff, 85 C, 1.32 V | 0.090 | 0.005 | 0.071 |
+| every device two fingers, 5.6 fF | sf, -40 C, 0.75 V | 0.209 | 0.066 | -0.055 |
+| NMOS two fingers, 4.2 fF | sf, -40 C, 0.75 V | 0.311 | 0.072 | 0.023 |
+| NMOS two fingers, 5.6 fF (kept) | sf, -40 C, 0.75 V | 0.519 | 0.082 | 0.193 |
+| NMOS two fingers, 5.6 fF (kept) | ss, -40 C, 0.85 V | 0.502 | 0.062 | 0.254 |
+| NMOS two fingers, 5.6 fF (kept) | ff, 85 C, 1.32 V | 0.117 | 0.0036 | 0.103 |
+
+The first cut's spread comes from the chains' own devices: doubling every device and the wire (the same
+delay) cut sigma by 0.73 for the falling input and 0.68 for the rising one, about the square root of two
+that the threshold mismatch of twice the area gives. That alone still missed, and four times the devices
+would cost about four times the chains' energy. Doubling the NMOS alone with twice the wire keeps the
+pull-down stages' delay with less spread and slows the pull-up stages, so the chain lags the close by
+more at every corner: at sf, -40 C, 0.75 V the falling input's mean margin went from 0.264 to 0.574 ns.
+The setup pays for it. Before the change, the window bench still read 0 wrong bits with the setup cut to
+1.41 ns at ss, -40 C, 0.85 V (stated 2.0 ns) and to 3.49 ns at sf, -40 C, 0.75 V (stated 4.6 ns), at the
+pins (design runs, `--at tsetup=1.35e-9` and `3.35e-9`). The hold runs' means put the longer chains'
+extra lag at 0.39 ns for a falling input at ss, -40 C, 0.85 V and 0.31 ns at sf, -40 C, 0.75 V (the close
+did not move), which by that reckoning leaves the stated setups 0.2 and 0.8 ns over what the bench needed;
+the window rows at the stated setup check it.
+
 With the default reltol again, runs V (`signoff sim` of each row's bench on commit 825f751, up to nine runs on
 the 8 cores) read the checkerboard back with 0 wrong bits at the 19 of the twenty `macro_rw` points that
 finished before these notes were written (fs, 85 C, 0.85 V had not), ff, -40 C and ss, 85 C at 0.85 V among them. Their Newton
