@@ -16,6 +16,9 @@ macro_window
 * differ by up to 0.12 ns at 0.75 V (sf, -40 C), so the PWL window is 150 ps short of the stated setup and
 * 5 ps short of the stated hold. The pin rows check the window at the pins.
 .param per={1/fclk} tedge=50p
+* the clock's high phase: CLK rises at each cycle's start and falls thigh later; half the period unless
+* set, as the minimum phase searches set it (benches/sweeps.py phases)
+.param thigh={per/2}
 .param tsetup={(vdd < 0.8 ? 4.6n : 2.0n) - 150p} thold=45p
 * transient options shared by every macro and block deck
 .include benches/options.inc

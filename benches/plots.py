@@ -196,9 +196,10 @@ def fmax(out):
     ax.set_ylim(-0.5, len(corners) - 0.2)
     ax.set_xlabel("clock (MHz)")
     ax.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5), frameon=False)
-    ax.set_title("Checkerboard and inverse against the clock, extracted array", fontsize=9)
+    ax.set_title("Writes and reads, inputs valid only over the stated setup and hold,\n"
+                 "against the clock, extracted array", fontsize=9)
     commits = sorted({row["commit"] for row in rows if row["commit"]})
-    fig.text(0.01, 0.005, textwrap.fill(f"macro_rw, doc/data/fmax.csv, runs in build/sweeps/fmax, "
+    fig.text(0.01, 0.005, textwrap.fill(f"macro_window, doc/data/fmax.csv, runs in build/sweeps/fmax, "
                                         f"commits {', '.join(commits)}", 110), fontsize=6)
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(out, dpi=100)

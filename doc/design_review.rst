@@ -147,12 +147,15 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
    * - A hold of 0.05 ns has no mismatch evidence: the latch clock is shared by 21 latches, each input's
        delay chain is its own
      - high
-     - A bench of the input paths with the shared latch-clock stages and their load, 200 fixed-seed
-       mismatch samples at each of the three window points, mean minus four sigma of the hold margin
-     - ``make hold-mismatch`` (``benches/blocks/hold.sp``, ``measure/hold_mismatch.py``, 200 samples a
-       point); not a row yet (52 CPU minutes a point)
-     - not met at sf, -40 C, 0.75 V: mean minus four sigma -0.055 ns, one sample of 200 3.5 ps short
-       (design runs); ``hold_mismatch`` in ``signoff/pending``
+     - A bench of one input path (pin driver, delay chain, latch) with the shared latch-clock stages and
+       the other 20 latches as their load, typed from ``ctrl``'s device tables; the chains' NMOS in two
+       fingers and their wire doubled, after the first chains missed at sf, -40 C, 0.75 V (design notes)
+     - rows hold_mean_* and hold_sigma_* with goals hold_4sigma_*_ns (``benches/blocks/hold.sp``,
+       ``measure/hold_mismatch.py``, 200 samples at each of the three window points, about 4 CPU minutes a
+       point; ``make hold-mismatch``)
+     - fixed: mean minus four sigma 0.254 ns (ss, -40 C, 0.85 V), 0.103 ns (ff, 85 C, 1.32 V) and 0.193 ns
+       (sf, -40 C, 0.75 V; -0.089 ns with the first chains) in runs H (design runs; the whole CI's figures
+       in the README)
    * - The bank's CI budget contradicted the two-core figure
      - medium
      - The whole CI, the bank's rows with it, within 230 CPU minutes; the bank's all-words run a make target

@@ -204,15 +204,17 @@ def pwl_text(cycles, name, steady=None, stretched=None):
 
 def window_pwl_text(cycles, name):
     """ngspice PWL sources whose inputs hold cycle k's value only from tsetup before its rising edge to thold
-    after it, and the complement outside; timed by the deck's per, tedge, tsetup and thold.
+    after it, and the complement outside; timed by the deck's per, tedge, tsetup, thold and thigh.
 
-    Where the complement after one window is the value of the next, the input returns to the other level
-    at the falling edge between them, so every input changes at every window's start and end.
+    CLK rises at (k + 0.5) per and falls thigh later (the deck's high phase, per/2 for a half-cycle clock),
+    so the bench can shorten either phase. Where the complement after one window is the value of the next,
+    the input returns to the other level halfway between the two rising edges (the falling edge of a
+    half-cycle clock), so every input changes at every window's start and end.
     """
     check(cycles)
     clock = ["0 0"]
     for index in range(len(cycles)):
-        clock += [_edge(index + 0.5, "", 0, 1), _edge(index + 1, "", 1, 0)]
+        clock += [_edge(index + 0.5, "", 0, 1), _edge(index + 0.5, "+thigh", 1, 0)]
     sources = [_source("CLK", clock)]
     for pin, values in pin_levels(cycles).items():
         now = 1 - values[0]

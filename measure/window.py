@@ -11,15 +11,20 @@ from wrdata import InputError, add_timing_arguments, check_high, crossings, load
 
 INPUTS = [pin.lower() for pin in PINS[1:]]
 COLUMNS = ["clk"] + INPUTS + [f"q{bit}" for bit in range(BITS)]
+# an input's changes this close to a rising edge (in periods) are its window's: the window's ends lie within
+# the setup (at most 4.6 ns) before the edge and the hold after it, the stimulus's returns to the other level
+# half a period from it, give or take the pins' skew (about 0.1 ns); so 2.0 ns of setup is seen up to 225 MHz
+NEAR = 0.45
 
 
 def pin_window(waves, cycles, per, vdd):
     """The widest input window seen at the pins: (setup, pin, cycle) and (hold, pin, cycle).
 
-    Each input changes exactly twice within a quarter period of every rising edge, as the windowed stimulus
+    Each input changes exactly twice within NEAR periods of every rising edge, as the windowed stimulus
     makes it: once as its window opens and once as it closes. Setup is CLK's rising crossing less the
     first, hold the second less the edge, both at vdd/2. A window that closes before the edge at the pins,
-    as a fast driver edge against a slow clock edge can make it, gives a negative hold.
+    as a fast driver edge against a slow clock edge can make it, gives a negative hold. The falling edges,
+    wherever the high phase puts them, play no part.
     """
     time = waves["scale"]
     rises = crossings(time, waves["clk"], vdd / 2, rising=True)
@@ -31,9 +36,9 @@ def pin_window(waves, cycles, per, vdd):
         edge = near[0]
         for pin in INPUTS:
             changes = crossings(time, waves[pin], vdd / 2)
-            around = changes[np.abs(changes - edge) < 0.25 * per]
+            around = changes[np.abs(changes - edge) < NEAR * per]
             if around.size != 2:
-                raise InputError(f"cycle {cycle}: {pin.upper()} changes {around.size} times within a quarter period"
+                raise InputError(f"cycle {cycle}: {pin.upper()} changes {around.size} times within {NEAR:g} period"
                                  " of the edge, not twice")
             opens, closes = around
             if opens > edge:

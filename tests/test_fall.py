@@ -33,16 +33,16 @@ def level(time, changes, start):
     return wave
 
 
-def waves(first=None, second=None):
+def waves(first=None, second=None, falls_ns=(20, 40)):
     """Two cycles of a write (both wordlines) and a read (WL_rw alone), CLK rising at 10 and 30 ns and falling
-    at 20 and 40 ns. Each fall's events are 50 % times in ns after the fall, overridable per fall."""
+    at falls_ns (20 and 40 ns). Each fall's events are 50 % times in ns after the fall, overridable per fall."""
     events = [dict(wl_rw=0.6, wl_w=0.5, enable=1.5, pch=1.8, lo=1.6, lob=1.9),
               dict(wl_rw=0.7, wl_w=None, enable=1.4, pch=1.9, lo=1.5, lob=2.0)]
     events[0].update(first or {})
     events[1].update(second or {})
     time = np.arange(0, 2.5 * PER, STEP)
     ns = 1e-9
-    rises, falls = [10 * ns, 30 * ns], [20 * ns, 40 * ns]
+    rises, falls = [10 * ns, 30 * ns], [when * ns for when in falls_ns]
     data = {"clk": level(time, [(rises[0], VDD, EDGE), (falls[0], 0, EDGE), (rises[1], VDD, EDGE), (falls[1], 0, EDGE)], 0)}
     ups, downs = [], []
     for rise, fall_at, event in zip(rises, falls, events):
@@ -208,3 +208,19 @@ def test_the_command_exits_non_zero(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "measure/fall.py"), str(tmp_path / "none.dat"), "--wordlines", "wlrw0",
                            "--vdd", "0.85"], capture_output=True, text=True)
     assert done.returncode == 2 and done.stdout == ""
+
+
+@pytest.mark.parametrize("falls_ns", [(12.5, 39.0), (18.0, 33.0)])
+def test_the_sequence_follows_the_real_falling_edges(tmp_path, capsys, falls_ns):
+    # high phases of unequal length (2.5 and 9 ns, 8 and 3 ns): each fall's sequence counts from the fall
+    # itself, not from the half period, so the figure stays the read's 2.0 ns
+    code, figures, err = run(tmp_path, capsys, wave=waves(falls_ns=falls_ns), sweep=False)
+    assert code == 0
+    assert figures["fall_sequence_ns"] == pytest.approx(2.0, abs=2e-3)
+    assert f"after the fall at {falls_ns[1]:.3f} ns" in err
+
+
+def test_a_low_phase_shorter_than_the_sequence_fails(tmp_path, capsys):
+    # the first fall at 28.5 ns leaves 1.5 ns before the next rise: PCH_B (1.8 ns) falls after it
+    code, _, err = run(tmp_path, capsys, wave=waves(falls_ns=(28.5, 40)), sweep=False)
+    assert code == 2 and "PCH_B does not fall" in err

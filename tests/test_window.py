@@ -24,45 +24,48 @@ def step(points, when, old, new):
     points += [(when - RAMP / 2, old), (when + RAMP / 2, new)]
 
 
-def window_waves(setup=0.3, hold=0.5, late=None, flips=None):
+def window_waves(setup=0.3, hold=0.5, late=None, flips=None, thigh=None, per=PER):
     """CLK, inputs valid from setup before to hold after each rising edge (ns), and Q of an ideal macro.
 
-    late = (pin, cycle, ns) moves one input's window end later; flips = {read cycle: wrong bits}.
+    late = (pin, cycle, ns) moves one input's window end later; flips = {read cycle: wrong bits}; CLK falls
+    thigh (s, per/2 unless given) after each rise; per is the period (s).
     """
+    thigh = per / 2 if thigh is None else thigh
     flips = flips or {}
-    stop = len(CYCLES) * PER
+    stop = len(CYCLES) * per
     clock = [(0, 0.0)]
     for cycle in range(len(CYCLES)):
-        step(clock, (cycle + 0.5) * PER, 0, VDD)
-        step(clock, (cycle + 1) * PER, VDD, 0)
+        step(clock, (cycle + 0.5) * per, 0, VDD)
+        step(clock, (cycle + 0.5) * per + thigh, VDD, 0)
     signals = {"clk": clock + [(stop, 0.0)]}
     for pin, values in pattern.pin_levels(CYCLES).items():
         now, points = 1 - values[0], [(0, VDD * (1 - values[0]))]
         for cycle, value in enumerate(values):
             if cycle and now == value:
-                step(points, cycle * PER, VDD * now, VDD * (1 - now))
+                step(points, cycle * per, VDD * now, VDD * (1 - now))
                 now = 1 - now
             end = hold + (late[2] if late and late[:2] == (pin.lower(), cycle) else 0)
-            step(points, (cycle + 0.5) * PER - setup * NS, VDD * now, VDD * value)
-            step(points, (cycle + 0.5) * PER + end * NS, VDD * value, VDD * (1 - value))
+            step(points, (cycle + 0.5) * per - setup * NS, VDD * now, VDD * value)
+            step(points, (cycle + 0.5) * per + end * NS, VDD * value, VDD * (1 - value))
             now = 1 - value
         signals[pin.lower()] = points + [(stop, points[-1][1])]
     word, q = 0, {bit: [(0, 0.0)] for bit in range(16)}
     for cycle, _, expected in pattern.expected_reads(CYCLES, START):
         new = expected ^ flips.get(cycle, 0)
         for bit in range(16):
-            step(q[bit], (cycle + 0.5) * PER + 2 * NS, VDD * (word >> bit & 1), VDD * (new >> bit & 1))
+            step(q[bit], (cycle + 0.5) * per + min(2 * NS, 0.3 * per), VDD * (word >> bit & 1),
+                 VDD * (new >> bit & 1))
         word = new
     signals |= {f"q{bit}": q[bit] + [(stop, q[bit][-1][1])] for bit in range(16)}
     return signals
 
 
-def run(tmp_path, signals, names=window.COLUMNS, expect=None):
+def run(tmp_path, signals, names=window.COLUMNS, expect=None, per=PER):
     waves, expect_file = tmp_path / "window.txt", tmp_path / "window.expect"
     write_waves(waves, signals, names)
     expect_file.write_text(expect if expect is not None else pattern.expect_text(CYCLES, "check", start=START))
     done = subprocess.run([sys.executable, str(ROOT / "measure" / "window.py"), str(waves), str(expect_file),
-                           "--per", str(PER), "--vdd", str(VDD)], capture_output=True, text=True)
+                           "--per", str(per), "--vdd", str(VDD)], capture_output=True, text=True)
     print(done.stderr, end="")
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     return done.returncode, {name: float(value) for name, value in figures.items()}
@@ -135,3 +138,26 @@ def test_extra_change_near_the_edge_fails(tmp_path):
     signals["d3"] = sorted(points + glitch)
     code, _ = run(tmp_path, signals)
     assert code == 2
+
+
+@pytest.mark.parametrize("thigh", [1.5 * NS, 47.0 * NS])
+def test_a_moved_falling_edge_changes_no_figure(tmp_path, thigh):
+    # the window is timed from the rising edges and Q is read just before the next one: a short or a long
+    # high phase gives the same figures, and wrong bits are still counted
+    code, figures = run(tmp_path, window_waves(setup=0.7, hold=0.2, thigh=thigh))
+    assert code == 0
+    assert figures == {"errors": 0, "setup_at_pins_ns": pytest.approx(0.7, abs=1e-3),
+                       "hold_at_pins_ns": pytest.approx(0.2, abs=1e-3)}
+    code, figures = run(tmp_path, window_waves(thigh=thigh, flips={5: 0x0003}))
+    assert (code, figures["errors"]) == (0, 2)
+
+
+@pytest.mark.parametrize("mhz", [160, 220])
+def test_a_setup_longer_than_a_quarter_period_is_seen(tmp_path, mhz):
+    # 1.85 ns of setup at 160 and 220 MHz (6.25 and 4.5 ns periods), with the mid-period returns half a
+    # period from each edge: the window's two changes are the setup's and the hold's, not a return
+    per = 1 / (mhz * 1e6)
+    code, figures = run(tmp_path, window_waves(setup=1.85, hold=0.05, per=per), per=per)
+    assert code == 0
+    assert figures == {"errors": 0, "setup_at_pins_ns": pytest.approx(1.85, abs=1e-3),
+                       "hold_at_pins_ns": pytest.approx(0.05, abs=1e-3)}
