@@ -94,9 +94,10 @@ flow:
 
 # the datasheet's runs (not part of test, and CI does not run them; results recorded in doc/data, failures too):
 # shmoo, 21 macro_rw runs at sf over supply (0.60 to 1.00 V) and temperature, about 20 CPU min each alone;
-# fmax, the highest clock at 0.85 V at every corner, -40 and 85 C, bisected to 5 MHz from 50 MHz: about 60
-# macro_window runs of about 5 CPU min; phases, t_CH,min and t_CL,min at ss, -40 C at 0.85, 1.08 and 1.32 V,
-# bisected to 0.1 ns: about 30 macro_window runs (both at most four runs at once on the machine, together);
+# fmax, the highest clock at 0.85 V at every corner, -40 and 85 C, bisected to 5 MHz between 50 and 230 MHz:
+# about 50 macro_window runs of 3 to 5 CPU min; phases, t_CH,min and t_CL,min at ss, -40 C at 0.85, 1.08 and
+# 1.32 V, bisected to 0.1 ns: about 25 macro_window runs of about 5 CPU min (at most four runs at once on the
+# machine, both together);
 # access-sweep, 30 macro_access runs, about 2 CPU min each; model-runs, model_check at the five corners;
 # butterfly, the bitcell's butterfly at ff, 85 C, 0.85 V, nominal and 30 mismatch samples
 .PHONY: shmoo fmax phases access-sweep model-runs butterfly plots datasheet-runs

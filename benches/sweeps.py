@@ -34,12 +34,13 @@ writes and four reads with every input valid only from the stated setup before t
 hold after it, so the clock's limit includes the inputs' way through the latches and the decoder at the stated
 setup (the checkerboard bench, macro_rw, holds its inputs over the whole low phase and costs about seven times the
 CPU time a run). The search bisects the clock on a 5 MHz grid from 50 MHz upward at each of the ten points
-(five corners, -40 and 85 C, 0.85 V). 50 MHz is always run, since the datasheet shows that it passes; 200 MHz
-is taken as the first fail and run only when the search ends on it, and a pass there carries the search on up to
-230 MHz, the fastest clock at which the bench still sees its own window: its inputs open 1.85 ns before each
-rising edge and return to the other level half a period from it, and measure/window.py tells the two apart
-within 0.45 of a period (at 270 MHz the stimulus itself runs out of time). The search's first clock inside the
-bracket is 125 MHz, about where the high phase holds the read at ss, -40 C (CLK to Q 3.4 ns at 0.85 V).
+(five corners, -40 and 85 C, 0.85 V). Both ends are run first: 50 MHz, since the datasheet shows that it
+passes, and 230 MHz, the fastest clock at which the bench still sees its own window (its inputs open 1.85 ns
+before each rising edge and return to the other level half a period from it, and measure/window.py tells the
+two apart within 0.45 of a period; at 270 MHz the stimulus itself runs out of time). A pass at 230 MHz ends the
+search there, with no failing clock within the bench's reach. Where the search fails below it, the two writes
+are the first to fail (their words read back as before them): the half-cycle high phase no longer holds a write,
+3.45 ns at ss, -40 C, 145 MHz.
 A run with no figure (a stopped transient, a time-out, a refused readback) is no pass, and the search runs once
 more one step above it, for a run that fails.
 
@@ -49,11 +50,11 @@ shortest thigh that reads 0 wrong bits, t_CL,min the shortest per - thigh. They 
 corner (--corner and --temp choose another). Each search starts from a bracket set by the circuit, both ends
 taken as pass and fail and run only when the search ends on them: the low phase must hold the fall sequence
 (CLK's fall to PCH_B low and both latches open, 1.85 ns at ss, -40 C, 0.85 V: a shorter one fails), and
-then the inputs' way through the latches and decoder before the rise; the high phase must hold the wordline's
-rise, the bitline's swing and the sense latch's close (the read access, 3.4 ns at ss, -40 C, 0.85 V and 1.6 ns
-at 1.08 V, from CLK to Q). A bracket end that turns out wrong widens the search, to per/2 on the pass side
-and 0.1 ns on the fail side. A run at per/2, should a search reach it, serves both searches of its
-supply.
+then the bitlines' precharge and the inputs' way through the latches and decoder before the rise; the high
+phase must hold the write and the read (the read access, CLK to Q, is 3.4 ns at ss, -40 C, 0.85 V and 1.6 ns
+at 1.08 V; a write too short leaves the cells as they were). A bracket end that turns out wrong widens the
+search, to per/2 on the pass side and 0.1 ns on the fail side. A run at per/2, should a search reach it, serves
+both searches of its supply.
 
 With more runs at once than searches under way, each search splits its bracket into more parts; a search
 starts its next runs as soon as its last one ends, the searches with the fewest runs first. Runs already in
@@ -117,14 +118,14 @@ PHASE_FIELDS = FIELDS[:4] + ["thigh_ns", "tlow_ns"] + FIELDS[4:]
 # fmax points, grid and bounds
 FMAX_CORNERS = [(process, temp, 0.85) for process in ("tt", "ss", "ff", "sf", "fs") for temp in (-40, 85)]
 FMAX_STEP = 5e6
-FMAX_LOW, FMAX_HIGH, FMAX_CEILING = 50e6, 200e6, 230e6
+FMAX_LOW, FMAX_HIGH = 50e6, 230e6
 FMAX_RUNS = 12  # a point's most runs, should stopped runs keep the bracket open
 
 # the phases' corner, grid and brackets: supply: (clock, {phase: (pass end, fail end)}), each end taken as
 # pass or fail and run only when the search ends on it. The low phase must hold the fall sequence (1.85 ns
 # at ss, -40 C, 0.85 V; 0.35 ns at ff, 85 C, 1.32 V) and the inputs' way through the opened latches and the
-# decoder (at most the 2.0 ns setup); the high phase the read (CLK to Q 3.4 ns at ss, -40 C, 0.85 V, 1.6 ns
-# at 1.08 V) or the write.
+# decoder (at most the 2.0 ns setup); the high phase the write and the read (CLK to Q 3.4 ns at ss, -40 C,
+# 0.85 V, 1.6 ns at 1.08 V).
 PHASE_CORNER = ("ss", -40)
 PHASE_STEP = 0.1e-9
 PHASE_RUNS = 12  # a search's most runs
@@ -314,19 +315,25 @@ def result(sweep, point, out):
     return row
 
 
-def next_steps(known, count=1, low=0, high=1, top=1, bottom=0, run_low=False):
+def next_steps(known, count=1, low=0, high=1, top=1, bottom=0, run_low=False, run_high=False):
     """The next grid numbers to run in one search, from {number: kind} of its runs so far; [] once it is over.
 
     Numbers grow from the easy end (bottom) to the hard end (top): passes lie below fails. low and high are
-    the bracket's ends, taken as pass and fail and run only when the search ends on them (low at once, with
-    run_low). A low end that is no pass moves the pass end to bottom; a high end that passes moves the fail
-    end to top. The bracket runs from the highest pass to the lowest run above it that is no pass; count
-    numbers split it. Where the bracket closes on a run with no figure, one more runs a step above it.
+    the bracket's ends, taken as pass and fail and run only when the search ends on them (at once, with
+    run_low and run_high). A low end that is no pass moves the pass end to bottom; a high end that passes
+    moves the fail end to top. The bracket runs from the highest pass to the lowest run above it that is no
+    pass; count numbers split it. Where the bracket closes on a run with no figure, one more runs a step
+    above it.
     """
     known = {number: what for number, what in known.items() if bottom <= number <= top}
     chosen = []
-    if run_low and low not in known:
-        chosen, count = [low], count - 1
+    for end, wanted in ((low, run_low), (high, run_high)):
+        # the high end waits for nothing but a low end that is no pass
+        if wanted and end not in known and count > 0 and (end == low or known.get(low, "pass") == "pass"):
+            chosen.append(end)
+            count -= 1
+    if count <= 0:
+        return chosen
     passes = [number for number, what in known.items() if what == "pass"]
     if passes:
         lower = max(passes)
@@ -369,28 +376,24 @@ def on_grid(value, origin, step, sign=1):
     return round(number) if abs(number - round(number)) < 1e-6 else None
 
 
-def grid(low=FMAX_LOW, ceiling=FMAX_CEILING, step=FMAX_STEP):
-    return [low + index * step for index in range(round((ceiling - low) / step) + 1)]
-
-
-def next_clocks(known, count=1, low=FMAX_LOW, high=FMAX_HIGH, ceiling=FMAX_CEILING, step=FMAX_STEP):
+def next_clocks(known, count=1, low=FMAX_LOW, high=FMAX_HIGH, step=FMAX_STEP):
     """The next clocks to run at one corner, from {fclk: kind} of its runs so far; [] once the search is over.
 
-    low is always run; high is taken as a fail until the search ends on it, and a pass there carries the
-    search on to ceiling.
+    low and high are run first, one a call when count is 1; a pass at high ends the search there.
     """
     numbers = {on_grid(clock, low, step): what for clock, what in known.items()}
     numbers.pop(None, None)
-    found = next_steps(numbers, count, 0, on_grid(high, low, step), on_grid(ceiling, low, step), run_low=True)
+    top = on_grid(high, low, step)
+    found = next_steps(numbers, count, 0, top, top, run_low=True, run_high=True)
     return [low + number * step for number in found]
 
 
 class Search:
     """One bisection over the points of one sweep: which runs belong to it, and the points of its grid."""
 
-    def __init__(self, label, number, point, low, high, top, run_low=False):
+    def __init__(self, label, number, point, low, high, top, run_ends=False):
         self.label, self.number, self.point = label, number, point
-        self.low, self.high, self.top, self.run_low = low, high, top, run_low
+        self.low, self.high, self.top, self.run_ends = low, high, top, run_ends
 
     def known(self, kinds):
         found = {}
@@ -401,7 +404,8 @@ class Search:
         return found
 
     def next_points(self, kinds, count):
-        found = next_steps(self.known(kinds), count, self.low, self.high, self.top, run_low=self.run_low)
+        found = next_steps(self.known(kinds), count, self.low, self.high, self.top, run_low=self.run_ends,
+                           run_high=self.run_ends)
         return [self.point(number) for number in found]
 
 
@@ -409,9 +413,9 @@ def fmax_search(corner):
     def number(point):
         return on_grid(point[3], FMAX_LOW, FMAX_STEP) if len(point) == 4 and point[:3] == corner else None
 
+    top = on_grid(FMAX_HIGH, FMAX_LOW, FMAX_STEP)
     return Search(corner_label(*corner), number, lambda number: (*corner, FMAX_LOW + number * FMAX_STEP),
-                  0, on_grid(FMAX_HIGH, FMAX_LOW, FMAX_STEP), on_grid(FMAX_CEILING, FMAX_LOW, FMAX_STEP),
-                  run_low=True)
+                  0, top, top, run_ends=True)
 
 
 def phase_of(which, per, thigh):

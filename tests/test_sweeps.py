@@ -224,25 +224,21 @@ def test_run_point_reads_the_recorded_command(tmp_path):
 
 # fmax search
 
-def test_search_runs_50mhz_then_bisects_to_the_bracket():
+def test_search_runs_both_ends_then_bisects_to_the_bracket():
     order, known = search(137)
-    assert order == [50, 125, 160, 140, 130, 135]
+    assert order == [50, 230, 140, 95, 115, 125, 130, 135]
     (text, resolved), = sweeps.fmax_summary(
         [fmax_row(clock / 1e6, "pass" if what == "pass" else "fail, 3 wrong bits") for clock, what in known.items()]
     ).values()
     assert resolved and text == "ss, -40 C, 0.85 V: passes at 135 MHz, fails at 140 MHz"
 
 
-def test_search_ends_on_a_failing_50mhz_and_runs_200mhz_only_when_it_ends_there():
+def test_a_pass_at_the_top_or_a_fail_at_50mhz_ends_the_search():
     assert search(45)[0] == [50]
-    assert search(57)[0] == [50, 125, 85, 65, 55, 60]
-    order, _ = search(197)
-    assert order[-2:] == [195, 200]
-    # a pass at 200 MHz carries the search on, as far as 230 MHz
-    order, _ = search(212)
-    assert order[-4:] == [200, 215, 205, 210]
-    order, _ = search(500)
-    assert order[-1] == 230 and 200 in order
+    assert search(500)[0] == [50, 230]
+    assert search(212)[0] == [50, 230, 140, 185, 205, 215, 210]
+    (text, resolved), = sweeps.fmax_summary([fmax_row(50, "pass"), fmax_row(230, "pass")]).values()
+    assert not resolved and text == "ss, -40 C, 0.85 V: passes at 230 MHz, no failing clock above; not resolved to 5 MHz"
 
 
 def test_a_50mhz_run_that_is_no_pass_ends_the_search():
@@ -253,27 +249,27 @@ def test_a_50mhz_run_that_is_no_pass_ends_the_search():
 
 
 def test_two_clocks_a_round_split_the_bracket_in_three():
-    # 50 and the middle of 50 to 200 in the first round, then 150 and 175 split 125 to 200 in three, then
-    # 135 and 140 split 125 to 150
+    # both ends in the first round, then 110 and 170 split 50 to 230 in three, and so on
     order, _ = search(137, count=2)
-    assert order == [50, 125, 150, 175, 135, 140]
+    assert order == [50, 230, 110, 170, 130, 150, 135, 145, 140]
 
 
 def test_a_stop_is_no_pass_and_the_search_looks_one_step_above_it():
-    order, known = search(67, stops=(65,))
-    assert order == [50, 125, 85, 65, 55, 60, 70]
-    assert sweeps.next_clocks({50e6: "pass", 55e6: "pass", 60e6: "none", 65e6: "fail"}) == []
-    order, known = search(57, stops=(60,))
-    assert known[60e6] == "none" and known[65e6] == "fail" and known[55e6] == "pass"
+    order, known = search(117, stops=(120,))
+    assert order == [50, 230, 140, 95, 115, 125, 120] and known[125e6] == "fail"
+    # a bracket that closes on a stop: one more run above it, then the search ends
+    ends = {50e6: "pass", 230e6: "fail", 115e6: "pass", 120e6: "none", 140e6: "fail"}
+    assert sweeps.next_clocks(ends) == [125e6]
+    assert sweeps.next_clocks({**ends, 125e6: "fail"}) == []
     rows = [fmax_row(clock / 1e6, {"pass": "pass", "fail": "fail, 12 wrong bits",
                                    "none": "stopped at 812 ns: doAnalyses: TRAN: Timestep too small"}[what])
             for clock, what in known.items()]
     (text, resolved), = sweeps.fmax_summary(rows).values()
-    assert text == "ss, -40 C, 0.85 V: passes at 55 MHz, no result at 60 MHz (stopped at 812 ns), fails at 65 MHz"
+    assert text == "ss, -40 C, 0.85 V: passes at 115 MHz, no result at 120 MHz (stopped at 812 ns), fails at 125 MHz"
     assert resolved
     # two stops in a row end the search with no failing run found beside them
-    order, known = search(57, stops=(60, 65))
-    assert known[60e6] == known[65e6] == "none" and 70e6 not in known
+    order, known = search(117, stops=(120, 125))
+    assert known[120e6] == known[125e6] == "none" and order[-1] == 120
 
 
 def test_next_steps_on_known_sets():
@@ -292,9 +288,14 @@ def test_next_steps_on_known_sets():
     # a stopped run is no pass: the bracket closes on it, and one more runs beyond it
     assert sweeps.next_steps({0: "pass", 4: "pass", 5: "none"}, 1, 0, 10, 20) == [6]
     assert sweeps.next_steps({0: "pass", 4: "pass", 5: "none", 6: "fail"}, 1, 0, 10, 20) == []
-    # run_low runs the low end first, whatever else the round holds
+    # run_low runs the low end first, whatever else the round holds; run_high the high end once the low end
+    # is no fail
     assert sweeps.next_steps({}, 1, 0, 10, 20, run_low=True) == [0]
     assert sweeps.next_steps({}, 2, 0, 10, 20, run_low=True) == [0, 5]
+    assert sweeps.next_steps({}, 2, 0, 10, 10, run_low=True, run_high=True) == [0, 10]
+    assert sweeps.next_steps({0: "pass"}, 1, 0, 10, 10, run_low=True, run_high=True) == [10]
+    assert sweeps.next_steps({0: "fail"}, 1, 0, 10, 10, run_low=True, run_high=True) == []
+    assert sweeps.next_steps({0: "pass", 10: "pass"}, 1, 0, 10, 10, run_low=True, run_high=True) == []
 
 
 def test_phase_searches_find_both_phases():
