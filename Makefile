@@ -123,7 +123,7 @@ butterfly:
 	signoff sim signoff/sram16x16.toml cell_margins --corner ff --at vdd=0.85 --at temp=85 --samples 0 --out build/sweeps/butterfly/nominal
 	signoff sim signoff/sram16x16.toml cell_margins --corner ff --at vdd=0.85 --at temp=85 --samples 30 --out build/sweeps/butterfly/samples
 
-datasheet-runs: shmoo fmax access-sweep model-runs butterfly
+datasheet-runs: shmoo fmax phases access-sweep model-runs butterfly
 
 # doc/img/{butterfly,shmoo,fmax,access,margins}.png from the runs above, and the fmax table on stdout
 plots:

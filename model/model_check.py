@@ -32,9 +32,11 @@ LOW_TAG = "085v"
 # front-end tail, clock low: one pin group toggles every TOGGLE_GAP, then the nodes settle and the
 # standby currents are averaged over LEAK_WINDOW. At sf, -40 C, 0.85 V the array's current averaged
 # -2.4 pA a bit from 60 to 110 ns after the last toggle, and reached 5 % of its value at 0.9 us only
-# 0.65 us after that toggle; a quiet microsecond costs few time points.
+# 0.65 us after that toggle. At ss, -40 C, 0.85 V it relaxes with a time constant of about 0.27 us, from
+# -640 pA over the first 0.1 us after the toggles to -2.2 pA at 1 us, still below zero; 3 us leave the relaxing
+# part below 0.1 pA. A quiet microsecond costs a few time points.
 TOGGLE_GAP = 10e-9
-SETTLE = 1e-6
+SETTLE = 3e-6
 LEAK_WINDOW = 50e-9
 # ramp of the column deck's phase sources (its tedge)
 PHASE_EDGE = 50e-12
