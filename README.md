@@ -36,25 +36,32 @@ The datasheet for users of the macro, its model and its self-test is `doc/datash
 
 Every figure below comes from a run named in its row:
 
-- **Runs V**: `signoff sim` of each row's bench at every point that the row names, on commit 825f751 (the
-  rebuilt fall sequence, the shared options line at the default reltol), 2026-12-26, up to nine runs on the
-  8 cores, in `/tmp` folders. **The whole of CI has not run on this commit**: the planted faults were not
-  run through `signoff run` (the crossed-data-columns fault was applied by hand to a copy and the window
-  bench read 2 wrong bits), and rows whose runs did not finish say so.
-- **Run L**: `.ci/run` in a fresh clone of commit 4fd19df (the same circuits with reltol 2e-3 in the shared
-  options), empty HOME, 8 cores, 2026-12-26: 374 unit tests passed, the rule script passed, `array.toml`
-  SIGNOFF PASS (area 1,910.9 um2); of the twenty `macro_rw` runs twelve read back with 0 wrong bits and two
-  stopped ('Timestep too small', ff -40 C and ss 85 C at 0.85 V), so it was stopped by hand at 55 minutes
-  (design notes).
+- **Run M**: `.ci/run` in a fresh clone of commit a62fa4c (the input chains with two-finger NMOS, the hold
+  rows, the window bench with a settable high phase), empty HOME, 8 cores, 2026-12-26. Design runs (the fmax
+  and phase searches, four at a time, and single benches) shared the cores for its first 100 minutes.
+  384 unit tests passed, the rule script passed, `array.toml` SIGNOFF PASS (area 1,910.9 um2);
+  `sram16x16.toml` **SIGNOFF FAIL**: 47 of 52 spec items passed, goals 23 of 23, planted faults 4 of 4
+  caught; seven of the twenty `macro_rw` runs gave no figure, stopped by the bench's 60-minute time-out on
+  the shared cores, and `model_check` at ss stopped on its own standby-current check (the array's current
+  still relaxing at 1 us, -2.2 pA; fixed in commit 97b1f20 by a longer quiet tail, run M3). 161 min 42 s
+  wall, 871.6 CPU minutes.
+- **Runs M2**: `signoff sim` of those seven `macro_rw` points in the same clone (commit a62fa4c), seven at
+  once, 2026-12-26.
+- **Run M3**: `signoff sim` of `model_check` at ss on commit 97b1f20 (the longer quiet tail), 2026-12-26.
+- **Runs H**: design runs of the hold bench, 200 samples at each window point, on the circuits of commit
+  638b474, 2026-12-26 (design notes); run M gave the same figures.
+- **The landing of commit a5eb116** (the rebuilt fall sequence, the first chains): CI passed in 6,499 s on
+  the landing machine (its CPU minutes were not reported).
+- **Runs V**: `signoff sim` of each row's bench on commit 825f751 (the rebuilt fall sequence with the first
+  input chains), 2026-12-26; their CPU seconds fill the cost table below.
 - **Run K**: `.ci/run` on commit 8de3aef (the periphery before the fall-sequence rebuild), 2026-12-25:
-  SIGNOFF PASS on both configurations (47 of 47 rows, 4 of 4 planted faults) in 135 min 51 s and 917.6 CPU
-  minutes.
+  SIGNOFF PASS on both configurations in 135 min 51 s and 917.6 CPU minutes.
 - **Crossings**: `make crossings`, 2026-12-25, on commit a81a908, table in `doc/crossings.md` (the periphery
   before the fall-sequence rebuild; not run again).
-- **Sweeps**: `make shmoo`, `make fmax`, `make access-sweep`, `make model-runs` and `make butterfly`,
-  2026-12-25, on commits b3b8730 to a81a908 (the periphery before the fall-sequence rebuild, the decks before
-  the shared options line; not run again, `signoff/pending`), recorded in `doc/data/` and drawn in the
-  datasheet.
+- **Sweeps**: `make fmax` and `make phases`, 2026-12-26, 63 and 31 runs on the circuits of commit 638b474;
+  `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-25, on commits b3b8730
+  to a81a908 (the periphery before the fall-sequence rebuild; not run again, `signoff/pending`); all
+  recorded in `doc/data/` and drawn in the datasheet.
 - **Design runs**: single benches while designing, named in `doc/design-notes.md`.
 
 "Transistors, extracted array" is the whole macro in ngspice, every block as `sg13_lv` PSP devices, with
@@ -64,41 +71,44 @@ are driven and loaded by kit standard cells. "Schematic" is a hand-written netli
 
 | row | limit | figure | from | run |
 |---|---|---|---|---|
-| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array | V |
-| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array | V |
-| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | V |
-| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | -40 C: 0 at tt, ss, ff, sf, fs; 85 C: 0 at tt, ss, ff, sf; not finished at fs (met where run) | transistors, extracted array | V |
-| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | V |
-| access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.554 ns at -40 C, 1.556 ns at 85 C (met; 1.354 / 1.348 ns in run K) | transistors, extracted array | V |
-| access_ss_3ns (stretch) | 3 ns | 1.556 ns (met) | transistors, extracted array | V |
-| read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | K (the cell did not change) |
-| write margin, mean - 4 sigma, 0.85 V, worst of ten points | 50 mV | 113.9 mV at sf -40 C (met) | schematic bitcell, 200 samples a point | K (the cell did not change) |
-| array_leakage: per bit, ff 1.32 V 85 C | 2 nA | 1.669 nA (met) | extracted array | K (the array did not change) |
-| idd_100mhz: tt 1.2 V 27 C, alternating W/R | 200 uA | 137.7 uA (met; 120.1 uA in run K, before the fall-sequence rebuild) | transistors, extracted array | V |
-| setup_hold_slow: inputs valid only over the stated setup and hold, ss 0.85 V -40 C 20 MHz | 0 | 0 (met) | transistors, extracted array | V |
-| setup_hold_50mhz: the same at 50 MHz | 0 | 0 (met) | transistors, extracted array | V |
-| setup_hold_fast: same, ff 1.32 V 85 C 100 MHz | 0 | 0 (met) | transistors, extracted array | V |
-| setup_hold_low: same, sf 0.75 V -40 C 10 MHz | 0 | 0 (met) | transistors, extracted array | V |
-| setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 2.0 / 0.05 ns | 1.910 / 0.029 ns (met) | transistors, extracted array | V |
-| setup_pins_fast / hold_pins_fast | 2.0 / 0.05 ns | 1.864 / 0.040 ns (met) | transistors, extracted array | V |
-| setup_pins_low / hold_pins_low | 4.6 / 0.05 ns | 4.588 / 0.025 ns (met) | transistors, extracted array | V |
-| fall_sequence: CLK's fall to PCH_B low and both latch clocks open, ss 0.85 V -40 C | 2.0 ns | 1.852 ns (met; 7.8 ns before the rebuild, design runs) | transistors, extracted array | V |
-| fall_trip: the trip less the last real wordline below Vtn, every corner, -40 and 85 C, 0.75, 0.85 and 1.32 V | 0 ns | 0.104 ns at ff 85 C 1.32 V, least of 30 points (met) | `ctrl` and `rowdec` with row 0 (schematic) | V |
-| keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.5 mV (ff) and 1.4 mV (fs) | transistors, extracted array | V |
-| model_access: model read access against a whole-macro transient at the same corner and supply | 15 % | 1.70 % tt (met, runs V); ss, ff, sf and fs not run again (run K: 1.93, 1.08, 1.51, 1.56 %) | model, against transistors with the extracted array | V, K |
-| model_access_085v: the same at 0.85 V, 20 MHz | 15 % | 1.62 % tt (met, runs V); ss, ff, sf and fs not run again (run K: 2.06, 1.21, 1.89, 1.91 %) | model, against transistors with the extracted array | V, K |
-| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | K (the self-test did not change) |
-| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | K |
-| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | K |
-| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | K |
-| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | K |
+| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array | M2 |
+| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array | M |
+| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at ff (M); 0 at tt, ss, sf and fs (M2) (met) | transistors, extracted array | M, M2 |
+| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | 0 at ff, sf and fs, both ends, and ss, 85 C (M); 0 at ss, -40 C and tt, both ends (M2) (met) | transistors, extracted array | M, M2 |
+| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | M |
+| access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.554 ns at -40 C, 1.555 ns at 85 C (met; 1.354 / 1.348 ns in run K) | transistors, extracted array | M |
+| access_ss_3ns (stretch) | 3 ns | 1.555 ns (met) | transistors, extracted array | M |
+| read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | M |
+| write margin, mean - 4 sigma, 0.85 V, worst of ten points | 50 mV | 113.9 mV at sf -40 C (met) | schematic bitcell, 200 samples a point | M |
+| array_leakage: per bit, ff 1.32 V 85 C | 2 nA | 1.669 nA (met) | extracted array | M |
+| idd_100mhz: tt 1.2 V 27 C, alternating W/R | 200 uA | 141.5 uA (met; 137.7 uA with the first input chains, runs V; 120.1 uA in run K) | transistors, extracted array | M |
+| setup_hold_slow: inputs valid only over the stated setup and hold, ss 0.85 V -40 C 20 MHz | 0 | 0 (met) | transistors, extracted array | M |
+| setup_hold_50mhz: the same at 50 MHz | 0 | 0 (met) | transistors, extracted array | M |
+| setup_hold_fast: same, ff 1.32 V 85 C 100 MHz | 0 | 0 (met) | transistors, extracted array | M |
+| setup_hold_low: same, sf 0.75 V -40 C 10 MHz | 0 | 0 (met) | transistors, extracted array | M |
+| setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 2.0 / 0.05 ns | 1.909 / 0.030 ns (met) | transistors, extracted array | M |
+| setup_pins_fast / hold_pins_fast | 2.0 / 0.05 ns | 1.864 / 0.040 ns (met) | transistors, extracted array | M |
+| setup_pins_low / hold_pins_low | 4.6 / 0.05 ns | 4.587 / 0.026 ns (met) | transistors, extracted array | M |
+| hold_mean_slow, hold_sigma_slow, goal hold_4sigma_slow_ns: one input path's hold margin, ss 0.85 V -40 C, 200 samples | mean - 4 sigma 0 ns | mean 0.502, sigma 0.062, mean - 4 sigma 0.254 ns (met) | `ctrl`'s latch clocks and one input path (schematic) | M |
+| hold_mean_fast, hold_sigma_fast, goal hold_4sigma_fast_ns: the same, ff 1.32 V 85 C | 0 ns | mean 0.117, sigma 0.0036, mean - 4 sigma 0.103 ns (met) | the same | M |
+| hold_mean_low, hold_sigma_low, goal hold_4sigma_low_ns: the same, sf 0.75 V -40 C | 0 ns | mean 0.519, sigma 0.082, mean - 4 sigma 0.193 ns (met; -0.089 ns with the first input chains, runs H) | the same | M |
+| fall_sequence: CLK's fall to PCH_B low and both latch clocks open, ss 0.85 V -40 C | 2.0 ns | 1.854 ns (met; 7.8 ns before the rebuild, design runs) | transistors, extracted array | M |
+| fall_trip: the trip less the last real wordline below Vtn, every corner, -40 and 85 C, 0.75, 0.85 and 1.32 V | 0 ns | 0.104 ns at ff 85 C 1.32 V, least of 30 points (met) | `ctrl` and `rowdec` with row 0 (schematic) | M |
+| keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.5 mV (ff) and 1.4 mV (fs) | transistors, extracted array | M |
+| model_access: model read access against a whole-macro transient at the same corner and supply | 15 % | 1.67 % tt, 1.39 % ff, 1.45 % sf, 1.82 % fs (M); 1.67 % ss (M3) (met) | model, against transistors with the extracted array | M, M3 |
+| model_access_085v: the same at 0.85 V, 20 MHz | 15 % | 1.86 % tt, 1.75 % ff, 1.16 % sf, 1.97 % fs (M); 1.89 % ss (M3) (met) | model, against transistors with the extracted array | M, M3 |
+| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | M |
+| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | M |
+| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | M |
+| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | M |
+| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | M |
+| planted faults: four, each aimed at the row it must fail | caught | 4 of 4 caught | | M |
 
-The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run of runs V: the least gap
-is 0.195 ns (ff, 1.32 V, 100 MHz) and 0.563 ns at 0.85 V (ff, -40 C) (`wl_pch_gap_ns`; 0.98 and 2.15 ns in
-run K: the rebuilt fall sequence starts the precharge sooner after the wordlines, as the race rows require).
-The margin goals
-per point (mean minus four sigma of 200 fixed-seed samples, run K; the cell is that of the earlier runs and
-its figures are unchanged):
+The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run of runs M and M2: the
+least gap is 0.195 ns (ff, 1.32 V, 100 MHz) and 0.486 ns at 0.85 V (ff, 85 C) (`wl_pch_gap_ns`; 0.98 and
+2.15 ns in run K: the rebuilt fall sequence starts the precharge sooner after the wordlines, as the race rows
+require). The margin goals per point (mean minus four sigma of 200 fixed-seed samples, run M; the same as run
+K's, the cell being unchanged):
 
 | point | tt -40 | tt 85 | ss -40 | ss 85 | ff -40 | ff 85 | sf -40 | sf 85 | fs -40 | fs 85 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -166,6 +176,7 @@ run K's figures on the periphery before the rebuild beside them where they diffe
 | `fall`, 30 points (the DC sweep for Vtn and two cycles; new) | 1,314 in all | - (the DC `detector` bench took 9 s in all) |
 | `cell_margins`, one sample (2,000 in all) | not run again | 0.4 |
 | `model_check` a corner (its own `model_check_cpu_s`) | 868 (tt) | 886 to 1,050 |
+| `hold`, 200 samples at one window point (one input path; new): user and system time of `signoff sim -j 3` at sf, -40 C, 0.75 V on the bench's first cut, ngspice and the script together | 261 in all | - |
 
 Levers measured on the first 24 cycles of `macro_rw` at tt, 1.2 V, 100 MHz, and the whole runs that decided
 them, are in the design notes ("CI levers measured on the rebuilt fall sequence"). Kept: the rebuilt fall
@@ -174,11 +185,12 @@ design run); the planted fault of crossed data columns now runs the seven-cycle 
 34-cycle `macro_words` (the fault read 2 wrong bits there, applied by hand to a copy). Not kept: reltol
 2e-3 (47,101 iterations and 1,552 s at tt, 1.2 V in run L, 0.70 times run K's) stopped two of the twenty
 runs in run L, and reltol 4e-3, the default chgtol, trapezoidal integration and chgtol 5e-15 each stopped at
-least one hard case. The whole CI of this commit has not run; from runs V it needs about 930 CPU
-minutes (run K's 917.6, plus 22 for the fall bench's 30 points and 5 for the 50 MHz window, less about 11
-for the shorter planted fault; the `macro_rw` runs took about as long as run K's on this host), against
-the 230 that two cores allow in 120 minutes: `ci_time` stands in
-`signoff/pending`. No row, corner, temperature, sample or cycle was dropped.
+least one hard case. Newton iterations a cycle of `macro_rw` at tt, 1.2 V, 100 MHz: 1,020 in run K, 943
+with the rebuilt fall sequence (runs V). The whole CI needs about 940 CPU minutes on this host (runs V's
+930 and about 12 for the three hold points; run M's 871.6 left out seven `macro_rw` runs stopped by their
+time-out), against the 230 that two cores allow in 120 minutes: `ci_time` stands in `signoff/pending`. The
+landing of commit a5eb116, whose CI needs about as much, passed CI in 6,499 s on the landing machine. No
+row, corner, temperature, sample or cycle was dropped.
 
 ## Use
 
@@ -201,7 +213,8 @@ the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every 
 | `make model` | `model_check` at the typical corner: the block runs and whole-macro access transients at 1.2 and 0.85 V, the margin sweep and the model in Icarus (about 9 CPU minutes) |
 | `make bist` | the March C- self-test's bench on the model and its reset test, in Icarus |
 | `make flow` | the self-test through the kit's stock OpenROAD flow, with its slacks at the slow and fast corners (about 1.5 minutes on two threads) |
-| `make datasheet-runs` | the datasheet's runs: `shmoo` (21 `macro_rw` runs at sf, 0.60 to 1.00 V, -40 to 85 C, about 20 CPU minutes each), `fmax` (the highest clock at 0.85 V at ss and sf, -40 C, by bisection on a 5 MHz grid), `access-sweep` (30 `macro_access` runs), `model-runs` (`model_check` at the five corners) and `butterfly`; results in `doc/data/`, failures too |
+| `make hold-mismatch` | the bench of rows hold_*: one input path, 200 mismatch samples at each of the three window points (about 4 CPU minutes a point) |
+| `make datasheet-runs` | the datasheet's runs: `shmoo` (21 `macro_rw` runs at sf, 0.60 to 1.00 V, -40 to 85 C, about 20 CPU minutes each), `fmax` (the highest clock at 0.85 V at the five corners, -40 and 85 C, by bisection of the window bench on a 5 MHz grid; about 60 runs of 3 to 5 CPU minutes), `phases` (t_CH,min and t_CL,min at ss, -40 C at 0.85, 1.08 and 1.32 V, bisected to 0.1 ns; about 30 runs), `access-sweep` (30 `macro_access` runs), `model-runs` (`model_check` at the five corners) and `butterfly`; results in `doc/data/`, failures too |
 | `make plots` | draws `doc/img/{butterfly,shmoo,fmax,access,margins}.png` from those runs |
 
 ## Pins and cycle

@@ -18,22 +18,26 @@ Every figure in this sheet names its source and its run:
 - **model**: `model/sram16x16_model.sv` with parameters that `model_check` measured at the same corner;
 - **logic**: the self-test in Icarus and through the kit's stock OpenROAD flow.
 
+- **Run M**: `.ci/run` in a fresh clone of commit a62fa4c (the input chains with two-finger NMOS, the hold
+  rows), 2026-12-26: `array.toml` SIGNOFF PASS; `sram16x16.toml` SIGNOFF FAIL, because seven `macro_rw`
+  runs hit their 60-minute time-out while design runs shared the cores and `model_check` at ss stopped on
+  its standby-current check (fixed since, run M3); every other row met, goals 23 of 23, planted faults 4 of
+  4 caught (README).
+- **Runs M2**: the seven timed-out `macro_rw` points by `signoff sim` in the same clone, 2026-12-26.
+- **Run M3**: `model_check` at ss by `signoff sim` on commit 97b1f20, 2026-12-26.
+- **Runs H**: design runs of the hold bench (200 samples a point) on the circuits of commit 638b474.
 - **Runs V**: `signoff sim` of each row's bench at each point the row names, on commit 825f751 (the
-  periphery with the rebuilt fall sequence, the decks with the shared options line at the default reltol),
-  in `/tmp` folders, up to nine runs on the 8 cores, 2026-12-26. The whole of CI (`.ci/run`) has not run on
-  this commit; where a row's runs did not finish, the sheet says so.
-- **Run L**: `.ci/run` on commit 4fd19df (the same circuits with reltol 2e-3 in the shared options),
-  2026-12-26: stopped by hand after two `macro_rw` runs stopped (design notes); its twelve finished
-  checkerboard runs read back with 0 wrong bits.
+  periphery with the rebuilt fall sequence and the first input chains), in `/tmp` folders, up to nine runs
+  on the 8 cores, 2026-12-26.
 - **Run K**: `.ci/run` on commit 8de3aef, 2026-12-25 (the whole of CI: unit tests, the layout rule script,
   `signoff run` of both configurations, SIGNOFF PASS): the periphery before the fall-sequence rebuild.
-- **Sweeps**: `make shmoo`, `make fmax`, `make access-sweep`, `make model-runs` and `make butterfly`,
-  2026-12-25, each point one `signoff sim` run recorded in `doc/data/` with its folder and commit. They ran on
-  commits b3b8730 to a81a908, **the periphery before the fall-sequence rebuild and the decks before the
-  shared options line**, and have not run again on this macro (`signoff/pending`, `sweeps_rerun`); the
-  butterfly is the bitcell's alone and does not move. A commit marked `+changes` had one of those tables
-  written but not yet committed. Up to eight runs shared the 8 cores, so their CPU minutes are about 1.7
-  times those of a run alone.
+- **Sweeps**: `make fmax` and `make phases`, 2026-12-26, on the circuits of commit 638b474 (63 and 31
+  runs). `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-25, on commits
+  b3b8730 to a81a908, **the periphery before the fall-sequence rebuild and the decks before the shared
+  options line**, not run again on this macro (`signoff/pending`, `sweeps_rerun`); the butterfly is the
+  bitcell's alone and does not move. Each point is one `signoff sim` run recorded in `doc/data/` with its
+  folder and the commit checked out when it started; `+changes` marks uncommitted files then. Up to eight
+  runs shared the 8 cores, so their CPU minutes are about 1.7 times those of a run alone.
 - **Crossings**: `make crossings`, 2026-12-25, on commit a81a908 (`doc/crossings.md`), the periphery before
   the fall-sequence rebuild; not run again.
 
@@ -91,23 +95,42 @@ sampled at the next rising edge.
 
 The clocks are those at which the checkerboard rows ran (100 MHz at each corner's own supply of 1.08 to
 1.32 V, 20 MHz at 0.85 V), with a half-cycle high phase. The low phase must hold the fall sequence (the
-wordlines down; then WEN and OLE down and the input latches open; then PCH_B down) and then the stated
-setup before the next rising edge. At ss, -40 C, 0.85 V the fall sequence takes 1.85 ns in the whole
-macro (row fall_sequence, at most 2.0 ns, runs V), so a 50 MHz clock's 10 ns low phase holds it and the
-2.0 ns setup with room: the window bench at 50 MHz there reads back with 0 wrong bits (row setup_hold_50mhz,
-runs V). The sheet still rates 0.85 V at 20 MHz, the clock at which the checkerboard ran at every corner, and
-states no minimum phases yet (`signoff/pending`, `min_phases` and `fmax_corners`). 0.75 V at 10 MHz is a
-stretch condition: the checkerboard passes there at every corner runs V, but it is outside the range this
-sheet guarantees.
+wordlines down; then WEN and OLE down and the input latches open; then PCH_B down) and then the inputs' way
+through the reopened latches to the decoder. At ss, -40 C, 0.85 V the fall sequence takes 1.85 ns in the
+whole macro (row fall_sequence, at most 2.0 ns), and the window bench at 50 MHz there reads back with 0 wrong
+bits (row setup_hold_50mhz). The sheet still rates 0.85 V at 20 MHz, the clock at which the checkerboard
+ran at every corner; the highest clocks below are the window bench's, not ratings. 0.75 V at 10 MHz is a
+stretch condition: the checkerboard passes there at every corner, but it is outside the range this sheet
+guarantees.
+
+Minimum clock phases, each at ss, -40 C (the slowest point: the highest clock at 0.85 V is lowest there,
+Curves), at the supply's rated clock with the other phase long: the shortest phase at which the seven-cycle
+window bench (two writes and four reads, inputs valid only over the stated setup and hold) still reads back
+with 0 wrong bits, bisected on a 0.1 ns grid (`make phases`, 31 runs in `build/sweeps/phases`, 2026-12-26,
+on the circuits of commit 638b474; doc/data/phases.csv):
+
+| supply | clock | t_CH,min | fails at | t_CL,min | fails at |
+|---|---|---|---|---|---|
+| 0.85 V | 20 MHz | 3.6 ns | 3.5 ns | 2.4 ns | 2.3 ns |
+| 1.08 V | 100 MHz | 1.5 ns | 1.4 ns | 1.0 ns | 0.9 ns |
+| 1.32 V | 100 MHz | 0.9 ns | 0.8 ns | 0.6 ns | 0.4 ns (0.5 ns: no result) |
+
+The phases are those of the bench's clock source; at the CLK pin the high phase is 0.045 ns shorter at
+0.85 V (0.015 ns at 1.08 V, 0.008 ns at 1.32 V). A high phase too short loses the writes (the reads return
+the words from before them); a low phase too short reads extra 1s (3 to 31 wrong bits; not analysed). At
+1.32 V the 0.5 ns low phase read back with 0 wrong bits but gave no figure: the bench's transient ends one
+low phase after the last fall, and the last fall sequence (0.47 ns) ran past its end, so that point is not
+counted. The bench's 2.0 ns setup lies partly in the high phase when the low phase is shorter than it: the
+inputs must then be valid before CLK falls.
 
 ## Setup and hold
 
-| supply | setup of A, D, WE before CLK rises | hold after CLK rises | the rows that hold them (runs V) |
+| supply | setup of A, D, WE before CLK rises | hold after CLK rises | the rows that hold them (run M) |
 |---|---|---|---|
-| 0.85 V | 2.0 ns | 0.05 ns | setup_hold_slow (ss, -40 C, 20 MHz) and setup_hold_50mhz (ss, -40 C, 50 MHz): 0 wrong bits; the bench's window at the pins 1.910 ns of setup and 0.029 ns of hold (at 20 and at 50 MHz) |
+| 0.85 V | 2.0 ns | 0.05 ns | setup_hold_slow (ss, -40 C, 20 MHz) and setup_hold_50mhz (ss, -40 C, 50 MHz): 0 wrong bits; the bench's window at the pins 1.909 ns of setup and 0.030 ns of hold (at 20 and at 50 MHz) |
 | 1.08 V | 2.0 ns | 0.05 ns | no window row at this supply; it lies between the two points above and below, and rw_corners at ss and sf (1.08 V, 100 MHz) and access_ss change the inputs 0.05 ns after each edge: 0 wrong bits |
 | 1.32 V | 2.0 ns | 0.05 ns | setup_hold_fast (ff, 85 C, 100 MHz): 0 wrong bits; window at the pins 1.864 / 0.040 ns |
-| 0.75 V (stretch) | 4.6 ns | 0.05 ns | setup_hold_low (sf, -40 C, 10 MHz): 0 wrong bits; window at the pins 4.588 / 0.025 ns |
+| 0.75 V (stretch) | 4.6 ns | 0.05 ns | setup_hold_low (sf, -40 C, 10 MHz): 0 wrong bits; window at the pins 4.587 / 0.026 ns |
 
 Timing at the pins is from CLK's 50 % crossing. `macro_window` holds the inputs valid only over the stated
 window, with their complement outside it, and reads back both the words addressed and the words a late latch
@@ -115,12 +138,20 @@ would have written. The pin rows hold the window that the bench gives at the pin
 to 0.05 ns of hold (setup_pins_*, hold_pins_*). Every other macro bench changes its inputs 0.05 ns
 after each rising edge, so every checkerboard row also runs at the stated hold. The control block alone
 passes at every crossing with the same 0.05 ns hold, sf, -40 C, 0.75 V included (`doc/crossings.md`, on the
-periphery before the fall-sequence rebuild). Under mismatch the hold is shown only in part: over 200
-fixed-seed samples of `ctrl` at sf, -40 C, 0.75 V (`make hold-mismatch`, design runs, design notes) the
-delayed input reaches its latch 0.144 ns after the close on average, with a sigma of 0.050 ns, so mean minus
-four sigma is -0.055 ns and one sample of 200 lets a falling input through 3.5 ps before the close: at the
-0.75 V stretch supply the 0.05 ns hold is not met at four sigma. At 0.85 and 1.32 V too few samples have
-run to say (11 and 29; none negative, the least 0.209 and 0.075 ns). This stands in `signoff/pending`.
+periphery before the fall-sequence rebuild). Under mismatch, one input path (its pin driver, delay chain
+and latch, with the shared latch-clock stages and the other 20 latches as their load) ran 200 fixed-seed
+samples at each window point; its hold margin is the time from the close to the delayed input reaching the
+latch, the least of a rising, a falling and a rising input (rows hold_mean_* and hold_sigma_*, goals
+hold_4sigma_*_ns at least 0; `make hold-mismatch`):
+
+| point | mean | sigma | mean - 4 sigma | run |
+|---|---|---|---|---|
+| ss, -40 C, 0.85 V, 20 MHz | 0.502 ns | 0.062 ns | 0.254 ns | H, M |
+| ff, 85 C, 1.32 V, 100 MHz | 0.117 ns | 0.0036 ns | 0.103 ns | H, M |
+| sf, -40 C, 0.75 V, 10 MHz | 0.519 ns | 0.082 ns | 0.193 ns | H, M |
+
+The input chains' NMOS are two fingers since these runs' design step: with one finger, mean minus four
+sigma was -0.089 ns at sf, -40 C, 0.75 V (design notes).
 
 The setup is long because the same delay also holds the address back from the decoder: the row must be
 decoded before the wordline enable rises. A shorter setup still reads and writes right for a while, but the
@@ -128,7 +159,9 @@ wordline rises late and the read access grows; the stated setup leaves it unchan
 
 ## Characteristics
 
-Unless a row says otherwise: transistors, extracted array, runs V. Limits are the specification's.
+Unless a row says otherwise: transistors, extracted array, runs V (commit 825f751). Run M (commit a62fa4c,
+the input chains with two-finger NMOS) and runs M2 gave the same figures to within 2 ps and 0.1 mV where
+both ran, except the supply current, which names its run. Limits are the specification's.
 
 **Function** — the checkerboard and its inverse written to all 16 words and read back (wrong bits):
 
@@ -136,12 +169,11 @@ Unless a row says otherwise: transistors, extracted array, runs V. Limits are th
 |---|---|---|---|---|---|---|
 | own supply and temperature (1.2 / 1.08 / 1.32 / 1.08 / 1.32 V), 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 | 0.85 V, 20 MHz, -40 C | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.85 V, 20 MHz, 85 C | 0 | 0 | 0 | 0 | n/f | 0 |
+| 0.85 V, 20 MHz, 85 C | 0 | 0 | 0 | 0 | 0 (run M) | 0 |
 | 0.75 V, 10 MHz, own temperature (stretch) | 0 | 0 | 0 | 0 | 0 | 0 |
 | 16 distinct words, 1.2 V, 27 C, 100 MHz | 0 | | | | | 0 |
 
-n/f: the run had not finished when this sheet was written (runs V, commit 825f751); the same points read
-back with 0 wrong bits in run K, on the periphery before the rebuild, and are listed in `signoff/pending`.
+Run M and runs M2 read every one of these back with 0 wrong bits on commit a62fa4c (README).
 
 **Timing** — read access from CLK (50 %) to the last crossing of the slowest Q:
 
@@ -163,7 +195,9 @@ The transistor figures at 0.85 V and at the own supply away from ss, and every m
 `model_check`'s own whole-macro transients (the same `macro_access` pattern) in run K, on the periphery
 before the fall-sequence rebuild. `model_check` at tt ran again on commit 825f751 (runs V): the transistors'
 access there is 0.958 ns at 1.2 V and 2.372 ns at 0.85 V, the model's 0.942 and 2.333 ns, errors 1.70 % and
-1.62 % (limit 15 %); the other four corners have not run again. The model's delays at tt, 1.2 V are now
+1.62 % (limit 15 %). Run M's `model_check` on commit a62fa4c gave model errors of 1.67, 1.39, 1.45 and
+1.82 % at the own supply and 1.86, 1.75, 1.16 and 1.97 % at 0.85 V at tt, ff, sf and fs, and run M3 gave 1.67 and 1.89 %
+at ss; the table's figures away from ss, 1.08 V are run K's. The model's delays at tt, 1.2 V are now
 0.558 (clock to wordline) + 0.126 (bitline to the sense trip point) + 0.258 ns (sense to Q), 0.428 + 0.127 +
 0.258 ns before the rebuild (`model/params_tt.txt`, written by that run).
 
@@ -171,7 +205,7 @@ access there is 0.958 ns at 1.2 V and 2.372 ns at 0.85 V, the model's 0.942 and 
 
 | figure | tt | ss | ff | sf | fs | source | limit |
 |---|---|---|---|---|---|---|---|
-| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 137.7 uA (runs V; 120.1 uA in run K) | | | | | transistors, extracted | 200 uA |
+| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 141.5 uA (run M; 137.7 uA with the first input chains, runs V; 120.1 uA in run K) | | | | | transistors, extracted | 200 uA |
 | the same pattern at each corner's own supply and temperature, 100 MHz (run K, the periphery before the rebuild) | 118.6 uA | 101.4 uA | 139.4 uA | 103.1 uA | 133.9 uA | model (block runs) | |
 | array leakage a bit, 1.32 V, 85 C, wordlines low, bitlines precharged (run K; the array and its deck did not change) | | | 1.669 nA | | | extracted array | 2 nA |
 
@@ -180,7 +214,8 @@ transistors' 137.7 uA (1.423 pJ and 118.6 uA against 120.1 uA in run K): it coun
 precharge, which left it 20 % low before (design notes); the model's figures at the other corners in the
 table are run K's, on the periphery before the fall-sequence rebuild. The supply current rose from 110.8 uA with the periphery rebuild, mostly in the
 input delays (6.9 fJ a toggle at tt), and from 120.1 to 137.7 uA with the fall-sequence rebuild, in its
-wider WLEN driver, wordline gates, precharge stack and enable drivers (design notes).
+wider WLEN driver, wordline gates, precharge stack and enable drivers (design notes), and to 141.5 uA
+with the input chains' doubled NMOS and wire (run M).
 
 **Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run K; the bitcell
 and its deck did not change):
@@ -238,10 +273,10 @@ where the higher of the two reaches zero. The bars are the specification's limit
 taken over 200 samples by the sign-off rows). Schematic bitcell, `make model-runs` (runs in
 `build/sweeps/model`, 2026-12-25; doc/data/model.csv).
 
-The access, map and highest-clock curves below were made on the periphery before the fall-sequence rebuild
-(Sweeps, above); the rebuild moved the read access at ss, 1.08 V from 1.354 to 1.556 ns (runs V), and
-the fall sequence that set the map's 0.60 V floor and the highest clocks is now far shorter. They stand
-until they run again.
+The access and map curves below were made on the periphery before the fall-sequence rebuild (Sweeps,
+above); the rebuild moved the read access at ss, 1.08 V from 1.354 to 1.556 ns (runs V), and the fall
+sequence that set the map's 0.60 V floor is now far shorter. They stand until they run again. The
+highest-clock curve ran on this macro.
 
 ![access against supply](img/access.png)
 
@@ -265,12 +300,18 @@ doc/data/shmoo.csv).
 
 ![highest clock at 0.85 V](img/fmax.png)
 
-The highest clock at 0.85 V, -40 C at which the checkerboard passes, bisected on a 5 MHz grid from the
-specification's 20 MHz: 60 MHz at ss (fails at 65 MHz) and 90 MHz at sf (fails at 95 MHz). Each failure
-reads 256 wrong bits with no write wordline rising: the low phase no longer holds the fall sequence and the
-inputs' way through the reopened latches and the decoder (design notes). These are not ratings; the sheet
-rates 20 MHz at 0.85 V. Transistors, extracted array, `make fmax` (8 runs in `build/sweeps/fmax`,
-2026-12-25; doc/data/fmax.csv).
+The highest clock at 0.85 V, at each corner at -40 and 85 C, at which the seven-cycle window bench (two
+writes and four reads with every input valid only over the stated setup and hold, half-cycle high phase)
+reads back with 0 wrong bits, bisected on a 5 MHz grid from 50 MHz: 140 MHz at ss, -40 C (fails at 145),
+170 MHz at ss, 85 C (175), 200 MHz at tt, -40 C (205), 195 MHz at sf and at fs, -40 C (200); at tt, ff, sf
+and fs at 85 C and ff at -40 C the bench still passes at 230 MHz, the fastest clock at which it can tell its
+inputs' window from their return, so those points are not resolved. 50 MHz passes at all ten. Where it
+fails, the high phase no longer holds the write: the two writes are lost and the reads return the words from
+before them (23 wrong bits). These are not ratings; the sheet rates 20 MHz at 0.85 V. Transistors,
+extracted array, `make fmax` (63 runs in `build/sweeps/fmax`, 2026-12-26, every one on the circuits of
+commit 638b474, checked on each run's netlist; doc/data/fmax.csv). The earlier map of this curve, by the
+checkerboard bench on the periphery before the fall-sequence rebuild, gave 60 MHz at ss and 90 MHz at sf,
+-40 C.
 
 ![bitcell](img/hdcell.png) ![array](img/array.png)
 
@@ -359,13 +400,10 @@ These stand in `signoff/pending`, which CI prints, each with its reason and its 
 
 - CI's time: the twenty `macro_rw` runs still need a charge tolerance of 1e-15 C at the default reltol; the
   rebuilt fall sequence saves about 8 % of their iterations, and every milder setting tried stopped at least
-  one transient (design notes). The whole CI has not run on this commit; run K took 135 min 51 s and 917.6
-  CPU minutes on 8 cores of a slow host, so it fits neither that host's 8 cores nor a two-core machine
-  within 120 minutes.
-- The 0.05 ns hold under mismatch: mean minus four sigma is -0.055 ns at sf, -40 C, 0.75 V (200 samples), and
-  too few samples ran at 0.85 and 1.32 V; the bench is a make target, not yet a row.
-- The highest clock at 0.85 V at all five corners and both temperature ends, and the minimum clock phases
-  t_CH,min and t_CL,min at 0.85, 1.08 and 1.32 V, are not measured on this periphery yet.
+  one transient (design notes). The whole CI needs about 940 CPU minutes on this host, against the 230 that
+  a two-core machine allows in 120 minutes; the landing of commit a5eb116 passed CI in 6,499 s on the
+  landing machine. Run M, on this host with design runs beside it, did not finish every `macro_rw` run
+  inside its time-out.
 - The map, the access sweep, the model runs and the crossings table are the periphery's before the
   fall-sequence rebuild (Sweeps and Crossings, above).
 

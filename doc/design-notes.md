@@ -501,3 +501,41 @@ the rebuilt fall sequence saves 3 to 8 %, and the CPU seconds a run were about r
 31 to 35 ms an iteration with nine runs at once). The whole CI of this commit would take about 930 CPU
 minutes, so `ci_time` stays open: the next lever is the write's own step (the stops with a loosened reltol
 all came 2 to 4 ns after CLK rose in a write).
+
+## The highest clock and the minimum phases on the rebuilt periphery
+
+`make fmax` bisects the seven-cycle window bench (two writes and four reads, inputs valid only over the
+stated setup and hold) at 0.85 V at each corner, -40 and 85 C, and `make phases` shortens one clock phase at
+a time at ss, -40 C (doc/data/fmax.csv and phases.csv, 2026-12-26). The checkerboard bench would cost seven
+times the CPU a run. Three things met while running them:
+
+- `measure/window.py` looked for each input's two changes within a quarter period of the edge, so above
+  about 130 MHz it missed the 1.85 ns setup and gave no figure; it now looks within 0.45 of a period, and
+  the bench's own limit is about 230 MHz, where an input's return to the other level half a period from the
+  edge comes too near its window. Five of the ten points still pass at 230 MHz and are not resolved.
+- Sixteen fmax runs and two phase runs started on the input chains before their NMOS were doubled (hold
+  under mismatch, above); they were set aside (`build/sweeps/ctrl_before/`, not in the tables) and the
+  searches ran those points again, so every run in the tables has the current chains (checked on each
+  run's netlist copy). The commit column of the tables is the one checked out when a run started.
+- At 1.32 V the 0.5 ns low phase read back with 0 wrong bits but has no figure: the deck's transient ends
+  one low phase after the last fall, and that fall sequence (0.47 ns) ran past the end, which
+  `measure/fall.py` refuses. The sheet states 0.6 ns, the shortest low phase with a figure.
+
+Where a high phase is too short the two writes are lost and the reads return the words from before them
+(23 wrong bits); a wordline pulse too short for the cells to flip would do that, but the waveforms were not
+traced. Where a low phase is too short the reads return extra 1s (3 to 31 wrong bits); that was not
+analysed either.
+
+## model_check's standby currents at ss, and a CI run on shared cores
+
+Run M (`.ci/run` on commit a62fa4c) stopped `model_check` at ss on its own check that every standby current
+of the front-end deck is positive: at 0.85 V, -40 C the array's current was -2.2 pA, averaged over the last
+50 ns of a 1 us quiet tail. It relaxes with a time constant of about 0.27 us (-640 pA over the first 0.1 us
+after the toggles, -31 pA at 0.8 us), so 1 us was short at the slowest corner; the true leakage there is a
+few pA. The tail is now 3 us (commit 97b1f20, run M3). The same point had passed in the landing of commit
+a5eb116, with the first input chains; what moved it below zero was not traced.
+
+Run M also lost seven `macro_rw` runs to the bench's 60-minute time-out: for its first 100 minutes the fmax
+and phase searches (four runs) and single design runs shared the 8 cores, and the runs started first needed
+more than an hour of wall time. They ran again alone as runs M2. The time-out stays at 60 minutes, about
+twice a run's CPU time; the whole CI is run with nothing else on the machine.
