@@ -47,7 +47,8 @@ Every figure below comes from a run named in its row:
   wall, 871.6 CPU minutes.
 - **Runs M2**: `signoff sim` of those seven `macro_rw` points in the same clone (commit a62fa4c), seven at
   once, 2026-12-26.
-- **Run M3**: `signoff sim` of `model_check` at ss on commit 97b1f20 (the longer quiet tail), 2026-12-26.
+- **Run M3**: `signoff sim` of `model_check` at ss on commit 97b1f20 (the longer quiet tail), 2026-12-26;
+  the same at tt, ff, sf and fs in a fresh clone of commit 7446d2b gave run M's figures to the last digit.
 - **Runs H**: design runs of the hold bench, 200 samples at each window point, on the circuits of commit
   638b474, 2026-12-26 (design notes); run M gave the same figures.
 - **The landing of commit a5eb116** (the rebuilt fall sequence, the first chains): CI passed in 6,499 s on
