@@ -191,9 +191,10 @@ def input_path(pin, q, first=False, scale=1):
                 "* of the clock stages with their gate loads took twice the energy a toggle.",
                 "* The NMOS are two 0.16 um fingers and the wire twice the first cut's: with one finger",
                 "* and 2.8 fF, mean minus four sigma of the hold margin was -0.089 ns at sf, -40 C, 0.75 V",
-                "* (200 mismatch samples, benches/blocks/hold.sp), the NMOS stacks near threshold setting",
-                "* the spread; doubled, the pull-down stages keep their delay with less spread, and the",
-                "* pull-up stages, at one finger into twice the load, add delay at every corner"]
+                "* (200 mismatch samples, benches/blocks/hold.sp), the chains' own devices setting the",
+                "* spread; with the NMOS doubled and the pull-ups at one finger into twice the load, the",
+                "* rising input's sigma fell from 0.157 to 0.108 ns and the falling input's mean margin",
+                "* rose from 0.26 to 0.57 ns there (its sigma stayed 0.09 ns): 0.193 ns at four sigma"]
     for stage, (node_in, node_out) in enumerate(((pin, stage1), (stage1, stage2)), 1):
         out += [n(f"{pin}N{stage}A", node_out, node_in, f"{node_out}_n", 0.32, 2),
                 n(f"{pin}N{stage}B", f"{node_out}_n", node_in, "VSS", 0.32, 2),
