@@ -2,6 +2,10 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the drawn blocks' own configurations (each a few minutes at most) run side by side before the macro's
+BLOCK_CONFIGS := $(filter-out signoff/sram16x16.toml,$(CONFIGS))
+# periphery leaf blocks drawn by layout/<block>.tcl through layout/leaf.tcl
+LEAVES := wdrv sense rowslice
 
 .PHONY: all rw netlists test unit signoff pending clean
 
@@ -15,6 +19,8 @@ rw: layout
 netlists:
 	$(PYTHON) cells/gen_netlists.py
 	$(PYTHON) cells/gen_rowdec.py > cells/rowdec.spice
+	$(PYTHON) cells/gen_rowdec.py rowslice > cells/rowslice.spice
+	$(PYTHON) cells/gen_rowdec.py predec > cells/predec.spice
 	$(PYTHON) cells/gen_ctrl.py > cells/ctrl.spice
 	$(PYTHON) benches/gen_stimulus.py
 	$(PYTHON) benches/blocks/gen_fall.py
@@ -25,10 +31,18 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 signoff: layout
-	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/signoff-$$(basename $$config .toml).log; \
+	done; \
+	test $$status -eq 0 || exit 1; \
+	echo "== signoff run signoff/sram16x16.toml"; \
+	signoff run signoff/sram16x16.toml
 
 pending:
 	@echo "== signoff/pending"
@@ -59,6 +73,9 @@ fall:
 .PHONY: rules
 rules: layout
 	$(PYTHON) layout/check_rules.py build/layout/array.gds --top array
+	@for leaf in $(LEAVES); do \
+	  $(PYTHON) layout/check_rules.py build/layout/$$leaf.gds --top $$leaf || exit 1; \
+	done
 
 clean:
 	rm -rf build spec
@@ -67,15 +84,23 @@ clean:
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-# draw the bitcell, tap and precharge cells and tile the array: build/layout/array.gds
+# draw the bitcell, tap and precharge cells and tile the array (build/layout/array.gds), then each
+# periphery leaf block (build/layout/<block>.gds)
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/array.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/array.tcl < /dev/null > build/layout.log 2>&1 || (cat build/layout.log; exit 1)
 	@test -s build/layout/array.gds || (cat build/layout.log; echo "layout: no build/layout/array.gds"; exit 1)
 	@tail -1 build/layout.log
+	@for leaf in $(LEAVES); do \
+	  rm -f build/layout/$$leaf.gds; \
+	  BLOCK=$$leaf magic -dnull -noconsole -rcfile $(MAGICRC) layout/leaf.tcl < /dev/null > build/layout-$$leaf.log 2>&1 || { cat build/layout-$$leaf.log; exit 1; }; \
+	  test -s build/layout/$$leaf.gds || { cat build/layout-$$leaf.log; echo "layout: no build/layout/$$leaf.gds"; exit 1; }; \
+	  tail -1 build/layout-$$leaf.log; \
+	done
 
-# pictures of the bitcell and the array for the datasheet: doc/img/hdcell.png, doc/img/array.png
+# pictures of the bitcell, the array and the column slices for the datasheet: doc/img/hdcell.png,
+# doc/img/array.png, doc/img/wdrv.png, doc/img/sense.png, doc/img/rowslice.png
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pictures.py
 

@@ -2,6 +2,8 @@ macro_window
 .lib cornerMOSlv.lib mos_ss
 .include cells/hdcell.spice
 .include cells/precharge.spice
+.include cells/predec.spice
+.include cells/rowslice.spice
 .include cells/rowdec.spice
 .include cells/wdrv.spice
 .include cells/sense.spice

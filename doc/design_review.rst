@@ -125,7 +125,7 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
      - The replica row at the array's far edge with its bitlines cut from the columns, BLRW strapped to
        VSS and BLW to VDD, as in ``ctrl``'s netlist
      - LVS of the drawn macro against ``ctrl``'s replica; ``macro_rw`` on the drawn macro
-     - not built yet (a rule for the drawn periphery)
+     - not built yet: the column and row slices are drawn, ``ctrl`` and its replica row are not
    * - The fall sequence is 3.9 ns at tt, -40 C, 0.85 V and 7.8 ns at ss, -40 C, 0.85 V, because the
        replica detector trips below Vtn through a 0.15/1.00 um PMOS pull-up: at 100 MHz and 0.85 V no
        wordline rises, and the stated setup holds only while the low phase covers the sequence

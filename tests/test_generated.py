@@ -17,9 +17,13 @@ import gen_stimulus  # noqa: E402
 import pattern  # noqa: E402
 
 
-@pytest.mark.parametrize("name", ["rowdec", "ctrl"])
-def test_typed_out_blocks_match_generator(name):
-    done = subprocess.run([sys.executable, str(ROOT / "cells" / f"gen_{name}.py")], capture_output=True, text=True)
+@pytest.mark.parametrize("name, generator, args", [
+    ("rowdec", "rowdec", []), ("rowslice", "rowdec", ["rowslice"]), ("predec", "rowdec", ["predec"]),
+    ("ctrl", "ctrl", []),
+])
+def test_typed_out_blocks_match_generator(name, generator, args):
+    done = subprocess.run([sys.executable, str(ROOT / "cells" / f"gen_{generator}.py"), *args],
+                          capture_output=True, text=True)
     assert done.returncode == 0
     assert (ROOT / "cells" / f"{name}.spice").read_text() == done.stdout
 

@@ -4,6 +4,8 @@ block control
 .include cells/precharge.spice
 .include cells/wdrv.spice
 .include cells/sense.spice
+.include cells/predec.spice
+.include cells/rowslice.spice
 .include cells/rowdec.spice
 .include cells/ctrl.spice
 .include cells/array.spice

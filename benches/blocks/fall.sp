@@ -4,6 +4,8 @@ block fall: the fall sequence and the replica detector's race against the real w
 .include cells/precharge.spice
 .include cells/wdrv.spice
 .include cells/sense.spice
+.include cells/predec.spice
+.include cells/rowslice.spice
 .include cells/rowdec.spice
 .include cells/ctrl.spice
 .include sg13g2_stdcell.spice

@@ -3,6 +3,8 @@ model_check column: rowdec, one row of cells, one column, precharge, write drive
 * capacitances @C...@, summed per line from the array in the run's cells.spice (extracted), and the phases.
 .include @DIR@/header.spice
 .include @DIR@/cells.spice
+* rowdec only wires the predecoder and the row slices (leaf cells, in cells.spice)
+.include @ROOT@/cells/rowdec.spice
 .include @STDCELL@
 * the precharge cell is inside the extracted array, so it comes from its schematic here
 .include @ROOT@/cells/precharge.spice

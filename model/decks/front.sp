@@ -3,6 +3,8 @@ model_check front end: ctrl and rowdec driving the array
 * The header and the cells are those of the signoff run: the array is the extracted one.
 .include @DIR@/header.spice
 .include @DIR@/cells.spice
+* rowdec only wires the predecoder and the row slices (leaf cells, in cells.spice)
+.include @ROOT@/cells/rowdec.spice
 .include @STDCELL@
 .param fclk=@FCLK@
 .param per={1/fclk} tedge=50p thold=50p

@@ -3,6 +3,8 @@ model_check macro access: the whole macro at this corner, the macro_access patte
 * start state and pin drivers are the macro_access bench's own files.
 .include @DIR@/header.spice
 .include @DIR@/cells.spice
+* rowdec only wires the predecoder and the row slices (leaf cells, in cells.spice)
+.include @ROOT@/cells/rowdec.spice
 .include @ROOT@/cells/sram16x16.spice
 .include @STDCELL@
 .param fclk=@FCLK@

@@ -68,7 +68,10 @@ Every figure below comes from a run named in its row:
 "Transistors, extracted array" is the whole macro in ngspice, every block as `sg13_lv` PSP devices, with
 the array as Magic extracts it from `build/layout/array.gds` (devices and wiring capacitance); `ctrl`,
 `rowdec`, `wdrv` and `sense` are still their hand-written netlists (`ctrl` with stated wire loads), and the pins
-are driven and loaded by kit standard cells. "Schematic" is a hand-written netlist alone.
+are driven and loaded by kit standard cells. "Transistors, extracted array and slices" is the same with the
+write driver, the sense stage and the row slice also as Magic extracts them from their own drawings (run N
+on); `ctrl` and the predecoder are still hand-written netlists, and the wires between the blocks are not
+drawn yet. "Schematic" is a hand-written netlist alone.
 
 | row | limit | figure | from | run |
 |---|---|---|---|---|
@@ -138,6 +141,24 @@ bitlines run vertically in Metal2, the wordlines horizontally in Metal3, VDD in 
 the cell file says why. Every n+ point outside a well is within 6.28 um of a substrate tie (runs K and L; LU.b allows
 20 um), measured by `layout/check_rules.py` (`make rules`), which also measures the wide-line spacing
 rules that the kit's deck misses in two cases (design notes).
+
+![write driver](doc/img/wdrv.png) ![sense](doc/img/sense.png)
+
+![row slice](doc/img/rowslice.png)
+
+The periphery's leaf blocks are drawn the same way, each by a short script through `layout/leaf.tcl`, and
+signed off alone by a configuration of its own (DRC, LVS, capacitance extraction, and one row on its own
+short bench at the five corners): the write driver (`layout/wdrv.tcl`, 3.90 x 5.25 um, `signoff/wdrv.toml`)
+and the sense stage (`layout/sense.tcl`, 3.90 x 10.18 um, `signoff/sense.toml`) stack under each column on
+its Metal2 bitline and VDD tracks; the row slice (`layout/rowslice.tcl`, 20.30 um on the 1.44 um row pitch,
+`signoff/rowslice.toml`) stands beside each row and delivers both wordlines on the array's Metal3 tracks.
+`ctrl` with its replica row, the predecoder and the top cell that abuts the blocks are not drawn yet.
+
+| configuration | row | limit | figure, extracted block, by corner (tt / ss / ff / sf / fs) | run |
+|---|---|---|---|---|
+| `wdrv.toml` | wdrv_fall: WEN to the low-going bitline at 10 % of VDD, 21 fF each | 1.0 ns | 0.354 / 0.548 / 0.288 / 0.494 / 0.303 ns (met) | N |
+| `sense.toml` | sense_delay: BL_rw at 50 % to Q, and OLE to Q | 0.7 ns | 0.296 / 0.489 / 0.184 / 0.375 / 0.255 ns (met) | N |
+| `rowslice.toml` | rowslice_rise: WLEN to the later wordline at 90 % of VDD | 0.35 ns | 0.374 / 0.565 / 0.275 / 0.438 / 0.347 ns (missed at tt, ss and sf; `signoff/pending`) | N |
 
 Extracted wiring capacitance a line (the sum of the capacitors that Magic extracts on each line, in run K's
 netlist `build/signoff/array/netlists/array.spice`), against the schematic estimates of the first cut:

@@ -539,3 +539,49 @@ Run M also lost seven `macro_rw` runs to the bench's 60-minute time-out: for its
 and phase searches (four runs) and single design runs shared the 8 cores, and the runs started first needed
 more than an hour of wall time. They ran again alone as runs M2. The time-out stays at 60 minutes, about
 twice a run's CPU time; the whole CI is run with nothing else on the machine.
+
+## Where a macro transient's time goes: the device evaluation, not the model cards
+
+The kit's `sg13_lv_nmos` and `sg13_lv_pmos` are subcircuits that include the PSP model card inside, so
+ngspice builds one model card an instance (`xp0:sg13g2_lv_nmos_psp`, ...), about 130 to 190 kB of memory a
+device. With nine `macro_rw` runs on the 8 cores an iteration took 31 to 35 ms (runs V), against 25.8 ms
+for the same deck alone (design run, 2026-12-26: tt, 1.2 V, 100 MHz, six cycles, 6,032 iterations in
+155.5 s), so the cards looked like a memory-bandwidth lever. Measured on a chain of 1,500 kit inverters
+(3,000 PSP devices, Gear, KLU, chgtol 1e-15, 20 ns, 14,404 iterations both ways; design runs): the kit's
+subcircuits took 224.8 s and 587 MB, the same devices as direct PSP instances sharing one card took 236.8 s
+and 394 MB. One card an instance costs memory but no time; the PSP evaluation itself sets the cost (about
+5 us a device an iteration), so the remaining levers are fewer iterations, not cheaper ones. Not kept (and
+it would have meant replacing the kit's device wrappers in the benches).
+
+## The column and row slices drawn
+
+The write driver, the sense stage and the row slice are now drawn, each by a short Magic script
+(`layout/wdrv.tcl`, `layout/sense.tcl`, `layout/rowslice.tcl`, built through `layout/leaf.tcl`), each signed
+off alone (`signoff/wdrv.toml`, `sense.toml`, `rowslice.toml`: DRC, LVS, capacitance extraction and one row
+on its own short bench at the five corners) and simulated as extracted in every macro row. The column
+slices keep the array's 3.90 um pitch and its Metal2 bitline and VDD tracks; the row slice keeps the
+1.44 um row pitch and delivers both wordlines on the array's Metal3 tracks. `rowdec` became a wiring level
+(one `predec` and 16 `rowslice` instances); the flattened circuit was compared with the old flat netlist
+device by device (names, nets, W and L) and by Netgen, both identical, and `macro_idd` read 141.53 uA
+against 141.5 (design runs).
+
+Met while drawing (design runs, 2026-12-26):
+- wdrv's first DRC run failed on pSD.i (its n-well tie sat inside the p+ implant that reaches 0.30 um past a
+  p-channel gate) and on M1.d (seven Metal1 pads under 0.09 um2): the tie moved up under the VDD line, the
+  pads grew. LVS matched from the first run.
+- wdrv's n-well reaches its top edge and joins the n-well strip of the array's bottom tap row, which sits at
+  that row's own edge: a gap under the 0.62 um well spacing would have failed.
+- sense is 10.18 um tall for 18 devices: the keeper's 2.00 um gate stands beside the top row, and the two
+  transmission gates cross their enables (the OLEB gate of one runs in poly under the latch strap to become
+  the other's). Its extracted wiring (11 fF in all) adds about 0.08 ns to the delay at ss (0.489 against
+  0.412 ns on the schematic, within the 0.7 ns row).
+- The row slice's wordline rise misses the read budget's 0.35 ns share at tt, ss and sf (0.374, 0.565 and
+  0.438 ns extracted; 0.351, 0.526 and 0.409 on the schematic): at tt, 0.088 ns go to the NAND3 and
+  0.285 ns to the 1.20 um driver pull-up. The whole read access at ss, 1.08 V still fits its 2.0 ns budget,
+  so the row stands in `signoff/pending`; wider pull-ups would load the wordline and its gate and move the
+  replica race, so they wait for a run of the 30 `fall` points with them.
+
+Cost: the first six cycles of `macro_rw` at tt, 1.2 V, 100 MHz took 6,157 Newton iterations and 156.2 s
+with wdrv and sense extracted against 6,032 and 155.5 s before (design runs, alone on the machine). The
+replica race with the row slice extracted: least margin 0.106 ns at ff, 85 C, 1.32 V over the 30 `fall`
+points (0.104 ns before; design run of the 30 points).
