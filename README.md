@@ -36,6 +36,22 @@ The datasheet for users of the macro, its model and its self-test is `doc/datash
 
 Every figure below comes from a run named in its row:
 
+- **Run N**: `.ci/run` in a fresh clone of commit f03165b (the write driver, the sense stage and the row
+  slice drawn, each signed off alone and simulated as extracted in every macro row), empty HOME, 8 cores,
+  nothing else running, 2026-12-26. 386 unit tests passed, the rule script passed (array and the three
+  drawn leaves); `array.toml`, `wdrv.toml` and `sense.toml` SIGNOFF PASS, `rowslice.toml` SIGNOFF OPEN
+  (rowslice_rise, `signoff/pending`); `sram16x16.toml` **SIGNOFF FAIL**: 52 of 52 spec items met, goals 23
+  of 23, but planted faults 2 of 4 caught: `output_latch_polarity` and `wdrv_enable_phase` patched the
+  schematics of `sense` and `wdrv`, which the macro now simulates as extracted, so neither bug was
+  simulated. `wdrv_enable_phase` now patches the drawing (run F2); `output_latch_polarity` stands in
+  `signoff/pending`. 118 min 18 s wall, 868.1 CPU minutes.
+- **Run F2**: `signoff run signoff/sram16x16.toml --only faults` on f03165b with the write driver's
+  enable fault redrawn as a patch of `layout/wdrv.tcl` (committed after it), 2026-12-26. The four patched
+  copies ran: `wdrv_enable_phase` read idd_100mhz 364.4 uA (limit 200; 158.7 uA unpatched in run N),
+  `crossed_data_columns` 2 wrong bits in setup_hold_slow, `march_element_order` 9 failed checks, and
+  `output_latch_polarity` gave no value, as in run N. The clean rerun of every row that `--only faults`
+  starts beside them (at two jobs) was stopped by hand, so this run printed no verdict; run N holds the
+  clean figures.
 - **Run M**: `.ci/run` in a fresh clone of commit a62fa4c (the input chains with two-finger NMOS, the hold
   rows, the window bench with a settable high phase), empty HOME, 8 cores, 2026-12-26. Design runs (the fmax
   and phase searches, four at a time, and single benches) shared the cores for its first 100 minutes.
@@ -75,43 +91,44 @@ drawn yet. "Schematic" is a hand-written netlist alone.
 
 | row | limit | figure | from | run |
 |---|---|---|---|---|
-| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array | M2 |
-| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array | M |
-| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at ff (M); 0 at tt, ss, sf and fs (M2) (met) | transistors, extracted array | M, M2 |
-| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | 0 at ff, sf and fs, both ends, and ss, 85 C (M); 0 at ss, -40 C and tt, both ends (M2) (met) | transistors, extracted array | M, M2 |
-| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array | M |
-| access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.554 ns at -40 C, 1.555 ns at 85 C (met; 1.354 / 1.348 ns in run K) | transistors, extracted array | M |
-| access_ss_3ns (stretch) | 3 ns | 1.555 ns (met) | transistors, extracted array | M |
-| read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | M |
-| write margin, mean - 4 sigma, 0.85 V, worst of ten points | 50 mV | 113.9 mV at sf -40 C (met) | schematic bitcell, 200 samples a point | M |
-| array_leakage: per bit, ff 1.32 V 85 C | 2 nA | 1.669 nA (met) | extracted array | M |
-| idd_100mhz: tt 1.2 V 27 C, alternating W/R | 200 uA | 141.5 uA (met; 137.7 uA with the first input chains, runs V; 120.1 uA in run K) | transistors, extracted array | M |
-| setup_hold_slow: inputs valid only over the stated setup and hold, ss 0.85 V -40 C 20 MHz | 0 | 0 (met) | transistors, extracted array | M |
-| setup_hold_50mhz: the same at 50 MHz | 0 | 0 (met) | transistors, extracted array | M |
-| setup_hold_fast: same, ff 1.32 V 85 C 100 MHz | 0 | 0 (met) | transistors, extracted array | M |
-| setup_hold_low: same, sf 0.75 V -40 C 10 MHz | 0 | 0 (met) | transistors, extracted array | M |
-| setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 2.0 / 0.05 ns | 1.909 / 0.030 ns (met) | transistors, extracted array | M |
-| setup_pins_fast / hold_pins_fast | 2.0 / 0.05 ns | 1.864 / 0.040 ns (met) | transistors, extracted array | M |
-| setup_pins_low / hold_pins_low | 4.6 / 0.05 ns | 4.587 / 0.026 ns (met) | transistors, extracted array | M |
-| hold_mean_slow, hold_sigma_slow, goal hold_4sigma_slow_ns: one input path's hold margin, ss 0.85 V -40 C, 200 samples | mean - 4 sigma 0 ns | mean 0.502, sigma 0.062, mean - 4 sigma 0.254 ns (met) | `ctrl`'s latch clocks and one input path (schematic) | M |
-| hold_mean_fast, hold_sigma_fast, goal hold_4sigma_fast_ns: the same, ff 1.32 V 85 C | 0 ns | mean 0.117, sigma 0.0036, mean - 4 sigma 0.103 ns (met) | the same | M |
-| hold_mean_low, hold_sigma_low, goal hold_4sigma_low_ns: the same, sf 0.75 V -40 C | 0 ns | mean 0.519, sigma 0.082, mean - 4 sigma 0.193 ns (met; -0.089 ns with the first input chains, runs H) | the same | M |
-| fall_sequence: CLK's fall to PCH_B low and both latch clocks open, ss 0.85 V -40 C | 2.0 ns | 1.854 ns (met; 7.8 ns before the rebuild, design runs) | transistors, extracted array | M |
-| fall_trip: the trip less the last real wordline below Vtn, every corner, -40 and 85 C, 0.75, 0.85 and 1.32 V | 0 ns | 0.104 ns at ff 85 C 1.32 V, least of 30 points (met) | `ctrl` and `rowdec` with row 0 (schematic) | M |
-| keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.5 mV (ff) and 1.4 mV (fs) | transistors, extracted array | M |
-| model_access: model read access against a whole-macro transient at the same corner and supply | 15 % | 1.67 % tt, 1.39 % ff, 1.45 % sf, 1.82 % fs (M); 1.67 % ss (M3) (met) | model, against transistors with the extracted array | M, M3 |
-| model_access_085v: the same at 0.85 V, 20 MHz | 15 % | 1.86 % tt, 1.75 % ff, 1.16 % sf, 1.97 % fs (M); 1.89 % ss (M3) (met) | model, against transistors with the extracted array | M, M3 |
-| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | M |
-| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | M |
-| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | M |
-| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | M |
-| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | M |
-| planted faults: four, each aimed at the row it must fail | caught | 4 of 4 caught | | M |
+| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
+| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
+| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array and slices | N |
+| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | 0 at all ten points (met) | transistors, extracted array and slices | N |
+| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array and slices | N |
+| access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.762 ns at -40 C, 1.761 ns at 85 C (met; 1.554 / 1.555 ns with the array alone drawn, run M) | transistors, extracted array and slices | N |
+| access_ss_3ns (stretch) | 3 ns | 1.762 ns (met) | transistors, extracted array and slices | N |
+| read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | N |
+| write margin, mean - 4 sigma, 0.85 V, worst of ten points | 50 mV | 113.9 mV at sf -40 C (met) | schematic bitcell, 200 samples a point | N |
+| array_leakage: per bit, ff 1.32 V 85 C | 2 nA | 1.669 nA (met) | extracted array | N |
+| idd_100mhz: tt 1.2 V 27 C, alternating W/R | 200 uA | 158.7 uA (met; 141.5 uA with the array alone drawn, run M) | transistors, extracted array and slices | N |
+| setup_hold_slow: inputs valid only over the stated setup and hold, ss 0.85 V -40 C 20 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
+| setup_hold_50mhz: the same at 50 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
+| setup_hold_fast: same, ff 1.32 V 85 C 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
+| setup_hold_low: same, sf 0.75 V -40 C 10 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
+| setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 2.0 / 0.05 ns | 1.909 / 0.030 ns (met) | transistors, extracted array and slices | N |
+| setup_pins_fast / hold_pins_fast | 2.0 / 0.05 ns | 1.863 / 0.040 ns (met) | transistors, extracted array and slices | N |
+| setup_pins_low / hold_pins_low | 4.6 / 0.05 ns | 4.587 / 0.026 ns (met) | transistors, extracted array and slices | N |
+| hold_mean_slow, hold_sigma_slow, goal hold_4sigma_slow_ns: one input path's hold margin, ss 0.85 V -40 C, 200 samples | mean - 4 sigma 0 ns | mean 0.502, sigma 0.062, mean - 4 sigma 0.254 ns (met) | `ctrl`'s latch clocks and one input path (schematic) | N |
+| hold_mean_fast, hold_sigma_fast, goal hold_4sigma_fast_ns: the same, ff 1.32 V 85 C | 0 ns | mean 0.117, sigma 0.0036, mean - 4 sigma 0.103 ns (met) | the same | N |
+| hold_mean_low, hold_sigma_low, goal hold_4sigma_low_ns: the same, sf 0.75 V -40 C | 0 ns | mean 0.519, sigma 0.082, mean - 4 sigma 0.193 ns (met; -0.089 ns with the first input chains, runs H) | the same | N |
+| fall_sequence: CLK's fall to PCH_B low and both latch clocks open, ss 0.85 V -40 C | 2.0 ns | 1.948 ns (met; 1.854 ns with the array alone drawn, run M; 7.8 ns before the rebuild, design runs) | transistors, extracted array and slices | N |
+| fall_trip: the trip less the last real wordline below Vtn, every corner, -40 and 85 C, 0.75, 0.85 and 1.32 V | 0 ns | 0.106 ns at ff 85 C 1.32 V, least of 30 points (met) | `ctrl` (schematic) and the extracted row slice with row 0's cells | N |
+| keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.4 mV (ff) and 1.3 mV (fs) | transistors, extracted array and slices | N |
+| model_access: model read access against a whole-macro transient at the same corner and supply | 15 % | 4.21 % tt, 4.23 % ss, 3.40 % ff, 2.89 % sf, 4.69 % fs (met; 1.4 to 1.8 % with the array alone drawn, runs M and M3) | model, against transistors, extracted array and slices | N |
+| model_access_085v: the same at 0.85 V, 20 MHz | 15 % | 3.90 % tt, 3.31 % ss, 3.32 % ff, 1.70 % sf, 6.21 % fs (met; 1.2 to 2.0 %, runs M and M3) | model, against transistors, extracted array and slices | N |
+| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | N |
+| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | N |
+| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | N |
+| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | N |
+| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | N |
+| planted faults: four, each aimed at the row it must fail | caught | 2 of 4 caught in run N (crossed_data_columns, march_element_order); wdrv_enable_phase drawn into the layout since (run F2); output_latch_polarity not caught, `signoff/pending` | | N, F2 |
 
-The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run of runs M and M2: the
-least gap is 0.195 ns (ff, 1.32 V, 100 MHz) and 0.486 ns at 0.85 V (ff, 85 C) (`wl_pch_gap_ns`; 0.98 and
-2.15 ns in run K: the rebuilt fall sequence starts the precharge sooner after the wordlines, as the race rows
-require). The margin goals per point (mean minus four sigma of 200 fixed-seed samples, run M; the same as run
+The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run of run N: the
+least gap is 0.212 ns (ff, 1.32 V, 100 MHz) and 0.527 ns at 0.85 V (ff, 85 C) (`wl_pch_gap_ns`; 0.195 and
+0.486 ns in runs M and M2 with the array alone drawn; 0.98 and 2.15 ns in run K, before the rebuilt fall
+sequence started the precharge sooner after the wordlines, as the race rows require). The margin goals per
+point (mean minus four sigma of 200 fixed-seed samples, run N; the same as runs M and
 K's, the cell being unchanged):
 
 | point | tt -40 | tt 85 | ss -40 | ss 85 | ff -40 | ff 85 | sf -40 | sf 85 | fs -40 | fs 85 |
@@ -178,27 +195,33 @@ to 1.556 ns with the fall-sequence rebuild (runs V).
 ### Simulation cost
 
 CPU seconds of ngspice's analysis (its own `rusage`) and, for `macro_rw`, its Newton iterations in
-thousands: runs V on commit 825f751 (up to nine runs on the 8 cores; about 31 ms a Newton iteration), with
-run K's figures on the periphery before the rebuild beside them where they differ:
+thousands: run N on commit f03165b (the three slices extracted; eight runs at a time on the 8 cores, about
+30 ms an iteration), with runs V's on the periphery before the slices were drawn beside them where they
+differ by more than 5 %:
 
 | `macro_rw` point | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro_rw`, own supply, 100 MHz (66 cycles) | 1,835 (62.2k) | 1,964 (66.5k) | 1,604 (58.8k) | 1,682 (62.9k) | 1,743 (59.9k) |
-| `macro_rw`, 0.85 V, 20 MHz, -40 C | 2,091 (66.0k) | 1,869 (68.4k) | 2,179 (62.6k) | 1,995 (65.7k) | 2,253 (67.1k) |
-| `macro_rw`, 0.85 V, 20 MHz, 85 C | 1,785 (60.5k) | 2,130 (64.1k) | 1,545 (58.1k) | 1,566 (59.3k) | not finished |
-| `macro_rw`, 0.75 V, 10 MHz | 1,782 (64.3k) | 2,344 (70.4k) | 1,618 (58.2k) | 1,988 (67.2k) | 1,826 (63.4k) |
+| `macro_rw`, own supply, 100 MHz (66 cycles) | 2,033 (64.6k; runs V 1,835) | 2,122 (67.9k; 1,964) | 1,899 (58.0k; 1,604) | 1,991 (66.0k; 1,682) | 1,957 (61.0k; 1,743) |
+| `macro_rw`, 0.85 V, 20 MHz, -40 C | 1,996 (67.5k) | 2,185 (69.3k; 1,869) | 1,944 (63.6k; 2,179) | 1,961 (67.1k) | 2,113 (69.2k) |
+| `macro_rw`, 0.85 V, 20 MHz, 85 C | 1,949 (61.9k; 1,785) | 1,973 (64.8k) | 1,688 (58.0k; 1,545) | 1,930 (61.9k; 1,566) | 1,874 (62.5k) |
+| `macro_rw`, 0.75 V, 10 MHz | 1,854 (64.2k) | 2,153 (72.3k) | 1,817 (58.7k; 1,618) | 2,090 (66.4k) | 1,984 (64.1k; 1,826) |
 
-| bench | runs V | run K |
+| bench | run N | runs V |
 |---|---|---|
-| `macro_words`, tt 1.2 V, 100 MHz (34 cycles) | 1,106 | 988 |
-| `macro_idd`, tt 1.2 V, 100 MHz (11 cycles) | 378 | 357 |
-| `macro_access`, ss 1.08 V, -40 / 85 C (6 cycles) | 185 / 219 | 210 / 179 |
-| `macro_window` (7 cycles): ss -40 C 0.85 V 20 MHz / 50 MHz, ff 85 C 1.32 V, sf -40 C 0.75 V | 323 / 313 / 310 / 369 | 306 / - / 304 / 301 |
-| `macro_keeper`, 1.32 V, 85 C, ff / fs | 128 / 107 | 97 / 124 |
-| `fall`, 30 points (the DC sweep for Vtn and two cycles; new) | 1,314 in all | - (the DC `detector` bench took 9 s in all) |
-| `cell_margins`, one sample (2,000 in all) | not run again | 0.4 |
-| `model_check` a corner (its own `model_check_cpu_s`) | 868 (tt) | 886 to 1,050 |
-| `hold`, 200 samples at one window point (one input path; new): user and system time of `signoff sim -j 3` at sf, -40 C, 0.75 V on the bench's first cut, ngspice and the script together | 261 in all | - |
+| `macro_words`, tt 1.2 V, 100 MHz (34 cycles) | 1,105 | 1,106 |
+| `macro_idd`, tt 1.2 V, 100 MHz (11 cycles) | 326 | 378 |
+| `macro_access`, ss 1.08 V, -40 / 85 C (6 cycles) | 187 / 160 | 185 / 219 |
+| `macro_window` (7 cycles): ss -40 C 0.85 V 20 MHz / 50 MHz, ff 85 C 1.32 V, sf -40 C 0.75 V | 294 / 240 / 275 / 305 | 323 / 313 / 310 / 369 |
+| `macro_keeper`, 1.32 V, 85 C, ff / fs | 102 / 94 | 128 / 107 |
+| `fall`, 30 points (the DC sweep for Vtn and two cycles) | 1,090 in all | 1,314 in all |
+| `cell_margins`, one sample (2,000 in all) | not timed | 0.4 |
+| `model_check` a corner (its own `model_check_cpu_s`, all its decks) | 920 tt, 962 ss, 810 ff, 963 sf, 882 fs | 868 (tt) |
+| `hold`, 200 samples at one window point (one input path) | not timed | 261 in all (sf, -40 C, 0.75 V; `signoff sim -j 3`, ngspice and the script together) |
+| the three leaf configurations (`wdrv`, `sense`, `rowslice`: DRC, LVS, extraction, one row at five corners), side by side | under a minute of wall time in all | - |
+
+The seconds a run vary by about 10 % with the load beside it (run N's eight at once against runs V's nine);
+the iterations are the lasting figure: the slices' extracted wiring adds 1 to 4 % at the points above
+(tt, 1.2 V: 64,648 against 62,211).
 
 Levers measured on the first 24 cycles of `macro_rw` at tt, 1.2 V, 100 MHz, and the whole runs that decided
 them, are in the design notes ("CI levers measured on the rebuilt fall sequence"). Kept: the rebuilt fall
@@ -208,11 +231,12 @@ design run); the planted fault of crossed data columns now runs the seven-cycle 
 2e-3 (47,101 iterations and 1,552 s at tt, 1.2 V in run L, 0.70 times run K's) stopped two of the twenty
 runs in run L, and reltol 4e-3, the default chgtol, trapezoidal integration and chgtol 5e-15 each stopped at
 least one hard case. Newton iterations a cycle of `macro_rw` at tt, 1.2 V, 100 MHz: 1,020 in run K, 943
-with the rebuilt fall sequence (runs V). The whole CI needs about 940 CPU minutes on this host (runs V's
-930 and about 12 for the three hold points; run M's 871.6 left out seven `macro_rw` runs stopped by their
-time-out), against the 230 that two cores allow in 120 minutes: `ci_time` stands in `signoff/pending`. The
-landing of commit a5eb116, whose CI needs about as much, passed CI in 6,499 s on the landing machine. No
-row, corner, temperature, sample or cycle was dropped.
+with the rebuilt fall sequence (runs V), 980 with the slices extracted (run N). The whole CI took 868.1 CPU
+minutes and 118 min 18 s on this host in run N, nothing else running (runs V's sum was about 940 with nine
+runs at a time), against the 230 that two cores allow in 120 minutes: `ci_time` stands in
+`signoff/pending`. The landings of commits a5eb116 and 6d43cd1 passed CI in 6,499 s and 6,980 s on the
+landing machine. One more lever was measured and not kept: the kit's model card an instance costs memory,
+not time (design notes). No row, corner, temperature, sample or cycle was dropped.
 
 ## Use
 

@@ -12,12 +12,21 @@ Every figure in this sheet names its source and its run:
 
 - **transistors, extracted**: the whole macro in ngspice 45, every block as `sg13_lv` PSP devices, the drawn
   array as Magic extracts it (devices and wiring capacitance), the other blocks as their hand-written
-  netlists (`ctrl` with stated wire loads), pins driven and loaded by kit standard cells;
+  netlists (`ctrl` with stated wire loads), pins driven and loaded by kit standard cells; from run N on, the
+  drawn write driver, sense stage and row slice are extracted too, and `ctrl` and the predecoder stay
+  hand-written (the wires between the blocks are not drawn yet);
 - **schematic**: a hand-written netlist alone (the bitcell's margins, the blocks that the model's
   characterisation simulates);
 - **model**: `model/sram16x16_model.sv` with parameters that `model_check` measured at the same corner;
 - **logic**: the self-test in Icarus and through the kit's stock OpenROAD flow.
 
+- **Run N**: `.ci/run` in a fresh clone of commit f03165b (the write driver, sense stage and row slice drawn
+  and extracted in every macro row), 2026-12-26: `array.toml`, `wdrv.toml` and `sense.toml` SIGNOFF PASS,
+  `rowslice.toml` SIGNOFF OPEN (its rise row, Open items); `sram16x16.toml` SIGNOFF FAIL only on two planted
+  faults that patched the schematics of blocks now simulated as extracted: every specification row met,
+  goals 23 of 23 (README).
+- **Run F2**: the planted faults again, on the commit after f03165b, with the write driver's fault drawn
+  into its layout (README).
 - **Run M**: `.ci/run` in a fresh clone of commit a62fa4c (the input chains with two-finger NMOS, the hold
   rows), 2026-12-26: `array.toml` SIGNOFF PASS; `sram16x16.toml` SIGNOFF FAIL, because seven `macro_rw`
   runs hit their 60-minute time-out while design runs shared the cores and `model_check` at ss stopped on
@@ -125,11 +134,11 @@ inputs must then be valid before CLK falls.
 
 ## Setup and hold
 
-| supply | setup of A, D, WE before CLK rises | hold after CLK rises | the rows that hold them (run M) |
+| supply | setup of A, D, WE before CLK rises | hold after CLK rises | the rows that hold them (run N) |
 |---|---|---|---|
 | 0.85 V | 2.0 ns | 0.05 ns | setup_hold_slow (ss, -40 C, 20 MHz) and setup_hold_50mhz (ss, -40 C, 50 MHz): 0 wrong bits; the bench's window at the pins 1.909 ns of setup and 0.030 ns of hold (at 20 and at 50 MHz) |
 | 1.08 V | 2.0 ns | 0.05 ns | no window row at this supply; it lies between the two points above and below, and rw_corners at ss and sf (1.08 V, 100 MHz) and access_ss change the inputs 0.05 ns after each edge: 0 wrong bits |
-| 1.32 V | 2.0 ns | 0.05 ns | setup_hold_fast (ff, 85 C, 100 MHz): 0 wrong bits; window at the pins 1.864 / 0.040 ns |
+| 1.32 V | 2.0 ns | 0.05 ns | setup_hold_fast (ff, 85 C, 100 MHz): 0 wrong bits; window at the pins 1.863 / 0.040 ns |
 | 0.75 V (stretch) | 4.6 ns | 0.05 ns | setup_hold_low (sf, -40 C, 10 MHz): 0 wrong bits; window at the pins 4.587 / 0.026 ns |
 
 Timing at the pins is from CLK's 50 % crossing. `macro_window` holds the inputs valid only over the stated
@@ -146,9 +155,9 @@ hold_4sigma_*_ns at least 0; `make hold-mismatch`):
 
 | point | mean | sigma | mean - 4 sigma | run |
 |---|---|---|---|---|
-| ss, -40 C, 0.85 V, 20 MHz | 0.502 ns | 0.062 ns | 0.254 ns | H, M |
-| ff, 85 C, 1.32 V, 100 MHz | 0.117 ns | 0.0036 ns | 0.103 ns | H, M |
-| sf, -40 C, 0.75 V, 10 MHz | 0.519 ns | 0.082 ns | 0.193 ns | H, M |
+| ss, -40 C, 0.85 V, 20 MHz | 0.502 ns | 0.062 ns | 0.254 ns | H, M, N |
+| ff, 85 C, 1.32 V, 100 MHz | 0.117 ns | 0.0036 ns | 0.103 ns | H, M, N |
+| sf, -40 C, 0.75 V, 10 MHz | 0.519 ns | 0.082 ns | 0.193 ns | H, M, N |
 
 The input chains' NMOS are two fingers since these runs' design step: with one finger, mean minus four
 sigma was -0.089 ns at sf, -40 C, 0.75 V (design notes).
@@ -159,9 +168,9 @@ wordline rises late and the read access grows; the stated setup leaves it unchan
 
 ## Characteristics
 
-Unless a row says otherwise: transistors, extracted array, runs V (commit 825f751). Run M (commit a62fa4c,
-the input chains with two-finger NMOS) and runs M2 gave the same figures to within 2 ps and 0.1 mV where
-both ran, except the supply current, which names its run. Limits are the specification's.
+Unless a row says otherwise: transistors, extracted array and slices (the array, the write drivers, the
+sense stages and the row slices as Magic extracts them; `ctrl` and the predecoder hand-written), run N
+(commit f03165b). Limits are the specification's.
 
 **Function** — the checkerboard and its inverse written to all 16 words and read back (wrong bits):
 
@@ -169,56 +178,51 @@ both ran, except the supply current, which names its run. Limits are the specifi
 |---|---|---|---|---|---|---|
 | own supply and temperature (1.2 / 1.08 / 1.32 / 1.08 / 1.32 V), 100 MHz | 0 | 0 | 0 | 0 | 0 | 0 |
 | 0.85 V, 20 MHz, -40 C | 0 | 0 | 0 | 0 | 0 | 0 |
-| 0.85 V, 20 MHz, 85 C | 0 | 0 | 0 | 0 | 0 (run M) | 0 |
+| 0.85 V, 20 MHz, 85 C | 0 | 0 | 0 | 0 | 0 | 0 |
 | 0.75 V, 10 MHz, own temperature (stretch) | 0 | 0 | 0 | 0 | 0 | 0 |
 | 16 distinct words, 1.2 V, 27 C, 100 MHz | 0 | | | | | 0 |
 
-Run M and runs M2 read every one of these back with 0 wrong bits on commit a62fa4c (README).
-
-**Timing** — read access from CLK (50 %) to the last crossing of the slowest Q:
+**Timing** — read access from CLK (50 %) to the last crossing of the slowest Q; the model's figure and its
+error against the transistors come from `model_check`'s own whole-macro transients (the `macro_access`
+pattern) at each corner:
 
 | corner, supply, temperature | transistors, extracted | model | model error | limit |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C | 1.5542 ns (runs V; 1.3544 ns in run K) | 1.328 ns (run K) | 1.93 % (run K) | 4 ns (stretch 3 ns) |
-| ss, 1.08 V, 85 C | 1.5556 ns (runs V; 1.3482 ns in run K) | | | 4 ns (stretch 3 ns) |
-| tt, 1.20 V, 27 C | 0.823 ns | 0.812 ns | 1.35 % | model: 15 % |
-| ff, 1.32 V, 85 C | 0.577 ns | 0.571 ns | 1.08 % | model: 15 % |
-| sf, 1.08 V, -40 C | 1.054 ns | 1.038 ns | 1.51 % | model: 15 % |
-| fs, 1.32 V, 85 C | 0.718 ns | 0.706 ns | 1.56 % | model: 15 % |
-| tt, 0.85 V, 27 C, 20 MHz | 2.071 ns | 2.036 ns | 1.72 % | model: 15 % |
-| ss, 0.85 V, -40 C, 20 MHz | 3.433 ns | 3.362 ns | 2.06 % | model: 15 % |
-| ff, 0.85 V, 85 C, 20 MHz | 1.380 ns | 1.364 ns | 1.21 % | model: 15 % |
-| sf, 0.85 V, -40 C, 20 MHz | 2.379 ns | 2.334 ns | 1.89 % | model: 15 % |
-| fs, 0.85 V, 85 C, 20 MHz | 1.939 ns | 1.902 ns | 1.91 % | model: 15 % |
+| ss, 1.08 V, -40 C | 1.762 ns (1.554 ns with the array alone drawn, run M) | 1.687 ns | 4.23 % | 4 ns (stretch 3 ns) |
+| ss, 1.08 V, 85 C | 1.761 ns | | | 4 ns (stretch 3 ns) |
+| tt, 1.20 V, 27 C | 1.075 ns | 1.030 ns | 4.21 % | model: 15 % |
+| ff, 1.32 V, 85 C | 0.749 ns | 0.724 ns | 3.40 % | model: 15 % |
+| sf, 1.08 V, -40 C | 1.352 ns | 1.313 ns | 2.89 % | model: 15 % |
+| fs, 1.32 V, 85 C | 0.945 ns | 0.900 ns | 4.69 % | model: 15 % |
+| tt, 0.85 V, 27 C, 20 MHz | 2.690 ns | 2.585 ns | 3.90 % | model: 15 % |
+| ss, 0.85 V, -40 C, 20 MHz | 4.422 ns | 4.276 ns | 3.31 % | model: 15 % |
+| ff, 0.85 V, 85 C, 20 MHz | 1.790 ns | 1.730 ns | 3.32 % | model: 15 % |
+| sf, 0.85 V, -40 C, 20 MHz | 3.026 ns | 2.975 ns | 1.70 % | model: 15 % |
+| fs, 0.85 V, 85 C, 20 MHz | 2.578 ns | 2.418 ns | 6.21 % | model: 15 % |
 
-The transistor figures at 0.85 V and at the own supply away from ss, and every model figure, come from
-`model_check`'s own whole-macro transients (the same `macro_access` pattern) in run K, on the periphery
-before the fall-sequence rebuild. `model_check` at tt ran again on commit 825f751 (runs V): the transistors'
-access there is 0.958 ns at 1.2 V and 2.372 ns at 0.85 V, the model's 0.942 and 2.333 ns, errors 1.70 % and
-1.62 % (limit 15 %). Run M's `model_check` on commit a62fa4c gave model errors of 1.67, 1.39, 1.45 and
-1.82 % at the own supply and 1.86, 1.75, 1.16 and 1.97 % at 0.85 V at tt, ff, sf and fs, and run M3 gave 1.67 and 1.89 %
-at ss; the table's figures away from ss, 1.08 V are run K's. The model's delays at tt, 1.2 V are now
-0.558 (clock to wordline) + 0.126 (bitline to the sense trip point) + 0.258 ns (sense to Q), 0.428 + 0.127 +
-0.258 ns before the rebuild (`model/params_tt.txt`, written by that run).
+The slices' extracted wiring slows the read by about 0.2 ns at ss, 1.08 V (the sense stage's own wiring
+about 0.08 ns, the rest in the wordline's rise and WLEN's load); the specification clocks 0.85 V at 20 MHz,
+where the high phase is 25 ns. The model's error grew from 1.2 to 2.1 % (runs M and M3) to 1.7 to 6.2 %
+with the slices extracted; the model now reads 3 to 6 % fast at every corner, and the cause was not traced
+(the limit is 15 %). The model's delays at tt, 1.2 V are now 0.584 (clock to wordline) + 0.135 (bitline to
+the sense trip point) + 0.310 ns (sense to Q) (`model_check` at tt, run N).
 
 **Power**:
 
 | figure | tt | ss | ff | sf | fs | source | limit |
 |---|---|---|---|---|---|---|---|
-| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 141.5 uA (run M; 137.7 uA with the first input chains, runs V; 120.1 uA in run K) | | | | | transistors, extracted | 200 uA |
-| the same pattern at each corner's own supply and temperature, 100 MHz (run K, the periphery before the rebuild) | 118.6 uA | 101.4 uA | 139.4 uA | 103.1 uA | 133.9 uA | model (block runs) | |
-| array leakage a bit, 1.32 V, 85 C, wordlines low, bitlines precharged (run K; the array and its deck did not change) | | | 1.669 nA | | | extracted array | 2 nA |
+| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 158.7 uA (141.5 uA with the array alone drawn, run M) | | | | | transistors, extracted | 200 uA |
+| the same pattern at each corner's own supply and temperature, 100 MHz | 157.1 uA | 138.7 uA | 181.4 uA | 141.3 uA | 175.3 uA | model (block runs, `model_check`) | |
+| array leakage a bit, 1.32 V, 85 C, wordlines low, bitlines precharged | | | 1.669 nA | | | extracted array | 2 nA |
 
-The model's energy a cycle of that pattern at tt, 1.2 V is 1.640 pJ (136.7 uA, runs V), 0.7 % below the
-transistors' 137.7 uA (1.423 pJ and 118.6 uA against 120.1 uA in run K): it counts both kinds of write, the pins' toggles and the sense stages' share of the
-precharge, which left it 20 % low before (design notes); the model's figures at the other corners in the
-table are run K's, on the periphery before the fall-sequence rebuild. The supply current rose from 110.8 uA with the periphery rebuild, mostly in the
-input delays (6.9 fJ a toggle at tt), and from 120.1 to 137.7 uA with the fall-sequence rebuild, in its
-wider WLEN driver, wordline gates, precharge stack and enable drivers (design notes), and to 141.5 uA
-with the input chains' doubled NMOS and wire (run M).
+The model's energy a cycle of that pattern at tt, 1.2 V is 1.885 pJ (157.1 uA), 1.0 % below the
+transistors' 158.7 uA. The supply current rose from 110.8 uA with the periphery rebuild, mostly in the
+input delays (6.9 fJ a toggle at tt), to 137.7 uA with the fall-sequence rebuild (its wider WLEN driver,
+wordline gates, precharge stack and enable drivers), to 141.5 uA with the input chains' doubled NMOS and
+wire, and to 158.7 uA with the slices' extracted wiring (design notes).
 
-**Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run K; the bitcell
-and its deck did not change):
+**Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run N; the same as
+runs K and M, the bitcell and its deck being unchanged):
 
 | point | tt -40 | tt 85 | ss -40 | ss 85 | ff -40 | ff 85 | sf -40 | sf 85 | fs -40 | fs 85 | limit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -226,10 +230,10 @@ and its deck did not change):
 | write margin (mV) | 153.1 | 221.2 | 118.5 | 181.0 | 190.3 | 256.4 | 113.9 | 176.6 | 194.0 | 263.7 | 50 |
 
 The model's supply floor `vmin` (the higher supply where a fit of mean minus four sigma reaches zero) is
-0.43 V (tt), 0.54 V (ss), 0.37 V (ff), 0.60 V (sf) and 0.37 V (fs) (run K).
+0.43 V (tt), 0.54 V (ss), 0.37 V (ff), 0.60 V (sf) and 0.37 V (fs) (run N, as in run K).
 
-**Fall sequence and replica race** — the fall bench (`ctrl` and `rowdec` with row 0's cells and wires, a
-write and a read of word 0; runs V), at every corner, both temperature ends and three supplies. The fall
+**Fall sequence and replica race** — the fall bench (`ctrl` and `rowdec`, its row slices extracted, with row 0's cells and wires, a
+write and a read of word 0; run N), at every corner, both temperature ends and three supplies. The fall
 sequence runs from CLK's fall to the last of PCH_B falling and both latch clocks opening; the race is the
 time from the last real wordline going below the pass gates' Vtn (100 nA x W/L at 50 mV, the lower of
 PG_rw and PG_w) to the trip (the first of WEN, OLE and PCH_B falling or latch_open rising), the least of the
@@ -237,18 +241,21 @@ write's and the read's fall (row fall_trip, at least 0):
 
 | fall sequence / race (ns) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 0.75 V, -40 C | 2.17 / 0.900 | 3.52 / 1.506 | 1.42 / 0.560 | 2.23 / 0.957 | 2.26 / 0.872 |
-| 0.75 V, 85 C | 1.59 / 0.617 | 2.43 / 0.984 | 1.12 / 0.403 | 1.62 / 0.645 | 1.66 / 0.609 |
-| 0.85 V, -40 C | 1.29 / 0.510 | 1.85 / 0.755 | 0.92 / 0.349 | 1.30 / 0.530 | 1.33 / 0.500 |
-| 0.85 V, 85 C | 1.08 / 0.403 | 1.51 / 0.591 | 0.81 / 0.280 | 1.09 / 0.415 | 1.12 / 0.401 |
-| 1.32 V, -40 C | 0.39 / 0.134 | 0.46 / 0.168 | 0.32 / 0.105 | 0.38 / 0.136 | 0.39 / 0.133 |
-| 1.32 V, 85 C | 0.42 / 0.136 | 0.50 / 0.174 | 0.34 / 0.104 | 0.41 / 0.137 | 0.42 / 0.135 |
+| 0.75 V, -40 C | 2.30 / 0.893 | 3.66 / 1.503 | 1.52 / 0.555 | 2.40 / 0.907 | 2.29 / 0.859 |
+| 0.75 V, 85 C | 1.70 / 0.619 | 2.56 / 0.983 | 1.19 / 0.404 | 1.73 / 0.609 | 1.72 / 0.601 |
+| 0.85 V, -40 C | 1.36 / 0.509 | 1.92 / 0.754 | 0.98 / 0.349 | 1.39 / 0.505 | 1.36 / 0.493 |
+| 0.85 V, 85 C | 1.15 / 0.405 | 1.60 / 0.590 | 0.85 / 0.284 | 1.16 / 0.397 | 1.17 / 0.395 |
+| 1.32 V, -40 C | 0.41 / 0.135 | 0.49 / 0.169 | 0.34 / 0.107 | 0.41 / 0.134 | 0.41 / 0.133 |
+| 1.32 V, 85 C | 0.44 / 0.137 | 0.54 / 0.176 | 0.36 / 0.106 | 0.44 / 0.136 | 0.44 / 0.135 |
 
-The least race is 0.104 ns, at ff, 85 C, 1.32 V (row fall_trip, at least 0, runs V; `make fall`). The
-sequence is longest at ss, -40 C: 1.85 ns at 0.85 V and 3.52 ns at the 0.75 V stretch supply; in the whole
-macro the window bench gives 1.85 ns there (row fall_sequence).
+The least race is 0.106 ns, at ff, 85 C, 1.32 V (row fall_trip, at least 0, run N; `make fall`). The
+sequence is longest at ss, -40 C: 1.92 ns at 0.85 V and 3.66 ns at the 0.75 V stretch supply; in the whole
+macro the window bench gives 1.948 ns there (row fall_sequence, at most 2.0 ns; 1.854 ns with the array
+alone drawn, run M). The drawn row slices load WLEN with their wiring, so WLEN and the replica behind it
+fall later and the whole sequence grew by about 5 % at every point; the race, which compares the replica
+with the real wordlines that WLEN also turns off, did not move.
 
-**Self-test** (logic, run K): its bench on the model reports 0 failed checks over nine cases (fault-free at
+**Self-test** (logic, run N, the same as run K): its bench on the model reports 0 failed checks over nine cases (fault-free at
 1.2 V and at 0.85 V with the model's 0.85 V delays, stuck-at 0 and 1, a bit that cannot rise, coupling faults
 up and down, an aliased address, and a supply below the model's floor, each with its expected map of failing
 addresses); 0 unknown outputs after reset in Icarus; through the kit's stock OpenROAD flow at 100 MHz with a
@@ -274,9 +281,11 @@ taken over 200 samples by the sign-off rows). Schematic bitcell, `make model-run
 `build/sweeps/model`, 2026-12-25; doc/data/model.csv).
 
 The access and map curves below were made on the periphery before the fall-sequence rebuild (Sweeps,
-above); the rebuild moved the read access at ss, 1.08 V from 1.354 to 1.556 ns (runs V), and the fall
-sequence that set the map's 0.60 V floor is now far shorter. They stand until they run again. The
-highest-clock curve ran on this macro.
+above); the rebuild moved the read access at ss, 1.08 V from 1.354 to 1.556 ns (runs V), the drawn slices
+to 1.762 ns (run N), and the fall sequence that set the map's 0.60 V floor is now far shorter. They stand
+until they run again. The highest-clock curve and the minimum phases ran on the rebuilt periphery before
+the slices were drawn, whose wiring lengthens the fall sequence by about 5 % (Fall sequence, above); they
+have not run again either.
 
 ![access against supply](img/access.png)
 
@@ -407,4 +416,9 @@ These stand in `signoff/pending`, which CI prints, each with its reason and its 
 - The map, the access sweep, the model runs and the crossings table are the periphery's before the
   fall-sequence rebuild (Sweeps and Crossings, above).
 
-Not built yet, and so not stated here: the drawn periphery.
+- The drawn row slice's wordline rise, WLEN to the later wordline at 90 % of VDD, misses the read budget's
+  0.35 ns share at tt, ss and sf (0.374, 0.565 and 0.438 ns extracted, run N); the read access that it is a
+  part of meets its budget and its limit (Timing, above).
+
+Not built yet, and so not stated here: `ctrl` with its replica row and the predecoder drawn, the top cell
+that abuts the blocks, the whole macro's DRC, LVS and extraction, and its abstract (LEF).
