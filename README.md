@@ -249,10 +249,10 @@ the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every 
 | command | what it does |
 |---|---|
 | `make` | writes and reads the checkerboard and its inverse in all 16 words at the typical corner (1.2 V, 27 C, 100 MHz) and prints `errors` and `wl_pch_gap_ns` |
-| `make test` | the unit tests, the layout rule script on the drawn array, then `signoff run` on each configuration in `signoff/`, then the pending list; CI runs exactly this |
-| `make layout` | draws the cells and tiles the array: `build/layout/array.gds` |
-| `make rules` | measures LU.b and the wide-line spacing rules on the drawn array |
-| `make layout-png` | redraws `doc/img/hdcell.png` and `doc/img/array.png` |
+| `make test` | the unit tests, the layout rule script on the drawn array and leaf blocks, then `signoff run` on each configuration in `signoff/` (the leaf blocks' side by side, then the macro's), then the pending list; CI runs exactly this |
+| `make layout` | draws the cells and tiles the array (`build/layout/array.gds`), then each periphery leaf block (`build/layout/{wdrv,sense,rowslice}.gds`) |
+| `make rules` | measures LU.b and the wide-line spacing rules on the drawn array and on each drawn leaf block |
+| `make layout-png` | redraws `doc/img/hdcell.png`, `array.png`, `wdrv.png`, `sense.png` and `rowslice.png` |
 | `make crossings` | each block's short bench at the six crossings, two runs at a time (about 30 minutes; not part of `make test`), writing `doc/crossings.md` |
 | `make fall` | the fall bench (`ctrl` and `rowdec` with row 0) at the 30 points of row fall_trip: the fall sequence and the replica's race against the real wordlines (about 10 CPU minutes) |
 | `make netlists` | rewrites the typed-out netlists, stimulus and start states from their generators |
@@ -299,19 +299,19 @@ edge, and every input pin has the clock pin's driver and 10 fF of wire (the CLK 
 | setup of A, D, WE before CLK rises (stated) | 2.0 ns | 2.0 ns | 2.0 ns | 4.6 ns |
 | hold of A, D, WE after CLK rises (stated) | 0.05 ns | 0.05 ns | 0.05 ns | 0.05 ns |
 | CLK to WLEN (`ctrl` with `rowdec`, crossings, before the fall-sequence rebuild) | 0.70 ns | | 0.14 ns | 0.83 ns (sf, -40 C) |
-| fall sequence, CLK's fall to PCH_B low and the latches open (window bench, runs V) | 1.85 ns | | 0.35 ns | 2.27 ns (sf, -40 C) |
-| read access, last Q crossing (runs V) | | 1.56 ns (-40 and 85 C) | | |
+| fall sequence, CLK's fall to PCH_B low and the latches open (window bench, run N) | 1.95 ns | | 0.37 ns | 2.43 ns (sf, -40 C) |
+| read access, last Q crossing (run N) | | 1.76 ns (-40 and 85 C) | | |
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `cells/` | one subcircuit a file: `hdcell`, `precharge`, `wdrv`, `sense` (hand-written); `rowdec` and `ctrl` (typed out by `cells/gen_rowdec.py` and `cells/gen_ctrl.py`, whose sizes and comments are hand-written); `array` and `sram16x16` (typed out by `cells/gen_netlists.py`) |
-| `layout/` | Magic scripts of the bitcell, tap and precharge cells and the tiling script; the rule script `check_rules.py`; `pictures.py` for the PNGs |
-| `benches/` | ngspice decks, one a bench; `macro_pins.inc` holds the drivers and loads they share; `*.pwl`, `*.expect` and `*.ic` are written by `benches/gen_stimulus.py`; `options.inc` holds the transient options that the macro, block and model decks share; `blocks/` holds the block benches (column, control, fall sequence) and `crossings.py` runs them; `sweeps.py` and `plots.py` make the datasheet's runs and plots |
+| `cells/` | one subcircuit a file: `hdcell`, `precharge`, `wdrv`, `sense` (hand-written); `rowslice`, `predec`, `rowdec` (wiring only) and `ctrl` (typed out by `cells/gen_rowdec.py` and `cells/gen_ctrl.py`, whose sizes and comments are hand-written); `array` and `sram16x16` (typed out by `cells/gen_netlists.py`) |
+| `layout/` | Magic scripts of the bitcell, tap and precharge cells and the tiling script; the periphery leaf blocks (`wdrv.tcl`, `sense.tcl`, `rowslice.tcl`) and their driver `leaf.tcl`; the rule script `check_rules.py`; `pictures.py` for the PNGs |
+| `benches/` | ngspice decks, one a bench; `macro_pins.inc` holds the drivers and loads they share; `*.pwl`, `*.expect` and `*.ic` are written by `benches/gen_stimulus.py`; `options.inc` holds the transient options that the macro, block and model decks share; `blocks/` holds the block benches (column, control, fall sequence, hold, and each drawn leaf's own `*_alone.sp`) and `crossings.py` runs them; `sweeps.py` and `plots.py` make the datasheet's runs and plots |
 | `measure/` | stimulus patterns, start states, read-back error count, access time, setup and hold window, keeper droop, control-block check, fall sequence and replica race (`fall.py`, with the pass gates' Vtn from `vtn.py`), bitcell margins |
 | `tests/` | pytest of `measure/`, the layout rule script, the crossings table and the generated files; `faults/` holds the planted faults |
-| `signoff/` | the configurations (`sram16x16.toml`, `array.toml`), the locked limits and `pending` |
+| `signoff/` | the configurations (`sram16x16.toml`, `array.toml`, and `wdrv.toml`, `sense.toml` and `rowslice.toml` with limits files of their own, not yet locked), the locked limits and `pending` |
 | `model/` | the real-number model `sram16x16_model.sv`, its check `model_check.py` with the decks it fills in (`decks/`), its Icarus bench, and `params_tt.txt` (written by `model_check` at tt) |
 | `rtl/` | the March C- self-test, `bist_marchcm.sv` |
 | `tb/` | the self-test's bench on the model with planted memory faults (`bist_sim.py`) and its reset test (`bist_reset.py`) |

@@ -105,7 +105,7 @@ sampled at the next rising edge.
 The clocks are those at which the checkerboard rows ran (100 MHz at each corner's own supply of 1.08 to
 1.32 V, 20 MHz at 0.85 V), with a half-cycle high phase. The low phase must hold the fall sequence (the
 wordlines down; then WEN and OLE down and the input latches open; then PCH_B down) and then the inputs' way
-through the reopened latches to the decoder. At ss, -40 C, 0.85 V the fall sequence takes 1.85 ns in the
+through the reopened latches to the decoder. At ss, -40 C, 0.85 V the fall sequence takes 1.95 ns in the
 whole macro (row fall_sequence, at most 2.0 ns), and the window bench at 50 MHz there reads back with 0 wrong
 bits (row setup_hold_50mhz). The sheet still rates 0.85 V at 20 MHz, the clock at which the checkerboard
 ran at every corner; the highest clocks below are the window bench's, not ratings. 0.75 V at 10 MHz is a

@@ -585,3 +585,20 @@ Cost: the first six cycles of `macro_rw` at tt, 1.2 V, 100 MHz took 6,157 Newton
 with wdrv and sense extracted against 6,032 and 155.5 s before (design runs, alone on the machine). The
 replica race with the row slice extracted: least margin 0.106 ns at ff, 85 C, 1.32 V over the 30 `fall`
 points (0.104 ns before; design run of the 30 points).
+
+What the extracted slices moved in the whole macro (run N, `.ci/run` on commit f03165b, against run M with
+the array alone drawn): the read access at ss, 1.08 V from 1.554 to 1.762 ns, the supply current at tt,
+1.2 V, 100 MHz from 141.5 to 158.7 uA, the fall sequence at ss, -40 C, 0.85 V from 1.854 to 1.948 ns (its
+row allows 2.0 ns: the row slices' wiring loads WLEN, which the replica follows), and the model's access
+error from 1.2-2.1 % to 1.7-6.2 % (the model reads fast; not traced). Every row still met; the replica race
+did not move (0.106 ns least).
+
+Two planted faults stopped working with the drawing: `output_latch_polarity` and `wdrv_enable_phase`
+patched `cells/sense.spice` and `cells/wdrv.spice`, and the macro now simulates those blocks as extracted
+from their layouts, so the patched netlists were never simulated (run N: the first gave no value, its
+start state naming a latch node of the mismatched block; the second left the supply current unchanged).
+A planted bug has to be drawn where the circuit now comes from. The write driver's is now a patch of
+`layout/wdrv.tcl` (its BLRW pull-down's gate piece joined in poly to the WENB piece above it, with its WEN
+contact gone), rebuilt by `make layout`: 364.4 uA against the 200 uA limit (run F2). The latch's, whose
+two transmission gates cross their enables in poly and three metal layers, is not drawn yet and stands in
+`signoff/pending`.
