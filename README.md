@@ -75,7 +75,9 @@ Every figure below comes from a run named in its row:
   SIGNOFF PASS on both configurations in 135 min 51 s and 917.6 CPU minutes.
 - **Crossings**: `make crossings`, 2026-12-25, on commit a81a908, table in `doc/crossings.md` (the periphery
   before the fall-sequence rebuild; not run again).
-- **Sweeps**: `make fmax` and `make phases`, 2026-12-26, 63 and 31 runs on the circuits of commit 638b474;
+- **Sweeps**: `make phases`, 2026-12-26, 39 runs on commit 59f041c (the slices drawn; t_CH,min at 0.85 V
+  now 4.8 ns, against 3.6 ns before); `make fmax`, 2026-12-26, 63 runs on the circuits of commit 638b474
+  (before the slices were drawn, so the highest clocks are now lower; not run again);
   `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-25, on commits b3b8730
   to a81a908 (the periphery before the fall-sequence rebuild; not run again, `signoff/pending`); all
   recorded in `doc/data/` and drawn in the datasheet.

@@ -40,8 +40,8 @@ Every figure in this sheet names its source and its run:
   on the 8 cores, 2026-12-26.
 - **Run K**: `.ci/run` on commit 8de3aef, 2026-12-25 (the whole of CI: unit tests, the layout rule script,
   `signoff run` of both configurations, SIGNOFF PASS): the periphery before the fall-sequence rebuild.
-- **Sweeps**: `make fmax` and `make phases`, 2026-12-26, on the circuits of commit 638b474 (63 and 31
-  runs). `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-25, on commits
+- **Sweeps**: `make phases`, 2026-12-26, on commit 59f041c (39 runs, the slices drawn); `make fmax`,
+  2026-12-26, on the circuits of commit 638b474 (63 runs, before the slices were drawn). `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-25, on commits
   b3b8730 to a81a908, **the periphery before the fall-sequence rebuild and the decks before the shared
   options line**, not run again on this macro (`signoff/pending`, `sweeps_rerun`); the butterfly is the
   bitcell's alone and does not move. Each point is one `signoff sim` run recorded in `doc/data/` with its
@@ -115,14 +115,19 @@ guarantees.
 Minimum clock phases, each at ss, -40 C (the slowest point: the highest clock at 0.85 V is lowest there,
 Curves), at the supply's rated clock with the other phase long: the shortest phase at which the seven-cycle
 window bench (two writes and four reads, inputs valid only over the stated setup and hold) still reads back
-with 0 wrong bits, bisected on a 0.1 ns grid (`make phases`, 31 runs in `build/sweeps/phases`, 2026-12-26,
-on the circuits of commit 638b474; doc/data/phases.csv):
+with 0 wrong bits, bisected on a 0.1 ns grid (`make phases`, 39 runs in `build/sweeps/phases`, 2026-12-26,
+on commit 59f041c, the slices drawn and extracted; `+changes` in the table marks runs started while
+document files were uncommitted, the circuits and benches being those of 59f041c; doc/data/phases.csv):
 
 | supply | clock | t_CH,min | fails at | t_CL,min | fails at |
 |---|---|---|---|---|---|
-| 0.85 V | 20 MHz | 3.6 ns | 3.5 ns | 2.4 ns | 2.3 ns |
-| 1.08 V | 100 MHz | 1.5 ns | 1.4 ns | 1.0 ns | 0.9 ns |
-| 1.32 V | 100 MHz | 0.9 ns | 0.8 ns | 0.6 ns | 0.4 ns (0.5 ns: no result) |
+| 0.85 V | 20 MHz | 4.8 ns (4.6 and 4.7 ns not run: the search's run count ended first) | 4.5 ns | 2.6 ns | 2.5 ns |
+| 1.08 V | 100 MHz | 1.9 ns | 1.8 ns | 1.1 ns | 1.0 ns |
+| 1.32 V | 100 MHz | 1.1 ns | 1.0 ns | 0.6 ns | 0.4 ns (0.5 ns: no result) |
+
+Before the slices were drawn (commit 638b474, 31 runs) they were 3.6 / 2.4 ns at 0.85 V, 1.5 / 1.0 ns at
+1.08 V and 0.9 / 0.6 ns at 1.32 V: the extracted slices' wiring lengthens the read (t_CH) and the fall
+sequence (t_CL).
 
 The phases are those of the bench's clock source; at the CLK pin the high phase is 0.045 ns shorter at
 0.85 V (0.015 ns at 1.08 V, 0.008 ns at 1.32 V). A high phase too short loses the writes (the reads return
@@ -320,7 +325,17 @@ before them (23 wrong bits). These are not ratings; the sheet rates 20 MHz at 0.
 extracted array, `make fmax` (63 runs in `build/sweeps/fmax`, 2026-12-26, every one on the circuits of
 commit 638b474, checked on each run's netlist; doc/data/fmax.csv). The earlier map of this curve, by the
 checkerboard bench on the periphery before the fall-sequence rebuild, gave 60 MHz at ss and 90 MHz at sf,
--40 C.
+-40 C. **This curve predates the drawn slices**, whose wiring slowed the read at ss, -40 C, 0.85 V from
+3.43 to 4.42 ns (`model_check`, runs K and N) and raised t_CH,min there (Operating conditions): the highest
+clocks are lower now and have not been searched again (`signoff/pending`, sweeps_rerun).
+
+![write driver](img/wdrv.png) ![sense](img/sense.png)
+
+![row slice](img/rowslice.png)
+
+The write driver (3.90 x 5.25 um) and the sense stage (3.90 x 10.18 um) stack under each column on its
+bitline and VDD tracks; the row slice (20.30 um on the 1.44 um row pitch) stands beside each row
+(`layout/`, `make layout-png`). `ctrl` and the predecoder are not drawn yet.
 
 ![bitcell](img/hdcell.png) ![array](img/array.png)
 
