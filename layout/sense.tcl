@@ -287,6 +287,12 @@ proc sense_paint {} {
 }
 
 proc sense_pins {} {
+    # the latch's two nodes, labelled so that the benches' start states (.ic) reach them by name in the
+    # extracted netlist; labels only, no ports
+    box values 1.70 4.00 1.82 4.12
+    label L c m1
+    box values 0.35 2.95 0.51 3.07
+    label LB c m2
     pin BLRW m2 0.85 9.88 1.05 10.18
     pin Q m2 0.25 0.00 0.45 0.30
     pin VDD m2 1.85 0.00 2.05 10.18

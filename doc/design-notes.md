@@ -602,3 +602,15 @@ A planted bug has to be drawn where the circuit now comes from. The write driver
 contact gone), rebuilt by `make layout`: 364.4 uA against the 200 uA limit (run F2). The latch's, whose
 two transmission gates cross their enables in poly and three metal layers, is not drawn yet and stands in
 `signoff/pending`.
+
+The latch's bug is now drawn too (`tests/faults/output_latch_polarity.patch`, a patch of
+`layout/sense.tcl`, rebuilt by `make layout`): the poly net of XBN and XTP is contacted to the OLE line
+through a new gate contact under it, the gates of XBP and XTN reach the OLEB strap (a Metal3 jog from the
+bay A contact, the bay B pad joined to the strap), and the enable inverter's Metal3 stack moves 0.05 um
+right to keep its spacing. The patched layout passes DRC and fails LVS on exactly those four gates
+(`signoff run signoff/sense.toml` on a patched copy). Its first run gave no value, like run N's: the
+macro benches' start states name the latch nodes `xdut.xs<i>.l` and `.lb`, and a block that fails LVS
+keeps only the names labelled in its layout. `layout/sense.tcl` now labels L and LB (labels only, no
+ports; LVS still matches), and the patched copy read 31 wrong bits in `macro_window` at ss, -40 C,
+0.85 V, 20 MHz (design run, `signoff sim` on a patched copy).
+
