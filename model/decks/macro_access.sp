@@ -9,7 +9,7 @@ model_check macro access: the whole macro at this corner, the macro_access patte
 .include @STDCELL@
 .param fclk=@FCLK@
 .param per={1/fclk} tedge=50p thold=50p
-* Gear, KLU and chgtol = 1e-15 C, as benches/macro_access.sp
+* the transient options that every macro deck shares, as benches/macro_access.sp
 .include @ROOT@/benches/options.inc
 
 .include @ROOT@/benches/macro_pins.inc

@@ -614,3 +614,25 @@ keeps only the names labelled in its layout. `layout/sense.tcl` now labels L and
 ports; LVS still matches), and the patched copy read 31 wrong bits in `macro_window` at ss, -40 C,
 0.85 V, 20 MHz (design run, `signoff sim` on a patched copy).
 
+
+## The charge tolerance on the drawn slices
+
+The landing of commit a162436 (the slices drawn, chgtol 1e-15) did not finish inside CI's 7,200 s; run N
+had taken 118 min 18 s on this host. The decks' chgtol was measured again on the drawn slices (design runs,
+2026-12-26, eight runs sharing the 8 cores, so only the iterations compare):
+
+| chgtol | first 10 cycles of `macro_rw`, tt, 1.2 V, 100 MHz | hard points of `macro_rw` (whole runs) |
+|---|---|---|
+| 1e-15 (the decks' until now) | 10,174 iterations, 2,786 points | run N: fs, -40 C, 0.85 V 69.2k; ss, -40 C, 0.75 V 72.3k; ff, -40 C, 0.85 V 63.6k; sf, -40 C, 0.75 V 66.4k; ss, 85 C, 0.85 V 64.8k |
+| 2e-15 | 8,149 | 0 wrong bits at all five: 57.3k, 60.6k, 54.9k, 57.0k, 53.9k |
+| 3e-15 | 7,663 | 0 wrong bits at the first three: 52.3k, 54.3k, 48.2k |
+| 1e-14 (ngspice's default) | 5,894, 1,345 points | fs, -40 C, 0.85 V stops at 279 ns ('Timestep too small') |
+| 1e-15 with maxord 3 or 4 | 10,174, the same steps | - |
+
+With every node saved, the default's stop at fs, -40 C, 0.85 V came right after the even columns' sense
+nodes (X, and IX after it) flipped inside one accepted 0.25 ns step in a read, while stack nodes of the
+input delay chains stood 0.29 V above VDD and 0.22 V below VSS from earlier kicks. The decks take 3e-15:
+with it the window bench gave 0 wrong bits at its four points, its fall sequence at ss, -40 C, 0.85 V
+1.964 ns (1.948 with 1e-15; 1.987 with the default: the looser the charge test, the later the edges it
+places), and the 30 `fall` points kept the replica race (least margin 0.105 ns at ff, 85 C, 1.32 V, against
+0.106). The whole CI on it is run O (README).
