@@ -98,8 +98,9 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
      - medium
      - Every periphery latch rebuilt as a transmission gate in and a loop of two always-driven inverters
        closed through a second transmission gate (21 in ``ctrl``, 16 in ``sense``); the replica detector
-       without its feedback loop. The decks keep chgtol 1e-15, because tri-state and NAND stack nodes
-       still float and stop the default (design notes)
+       without its feedback loop. The decks take chgtol 3e-15 (1e-15 until run N), because tri-state and
+       NAND stack nodes still float and the default still stops ``macro_rw`` at fs, -40 C, 0.85 V (design
+       notes)
      - every macro row at every corner in CI's run K (README); ``macro_window`` at ss and sf, -40 C
      - latches and detector rebuilt; the default tolerance not reached, ``ci_time`` in
        ``signoff/pending``
@@ -142,8 +143,10 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
      - Cheaper transients: the crisper fall sequence, one shared options line (``benches/options.inc``),
        and the planted fault of crossed data columns aimed at the seven-cycle window bench
      - ``.ci/run``'s printed CPU minutes; the cost table in the README
-     - open: reltol 2e-3 stopped two ``macro_rw`` runs in run L, so the default reltol stays and the
-       rebuilt fall sequence's 8 % is the gain; ``ci_time`` in ``signoff/pending``
+     - open: reltol 2e-3 stopped two ``macro_rw`` runs in run L, so the default reltol stays; the rebuilt
+       fall sequence saved 8 % and chgtol 3e-15 a further quarter of the iterations: 636.5 CPU minutes
+       and 85 min 20 s on 8 cores in run O (README), about 320 minutes on two; ``ci_time`` in
+       ``signoff/pending``
    * - A hold of 0.05 ns has no mismatch evidence: the latch clock is shared by 21 latches, each input's
        delay chain is its own
      - high

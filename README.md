@@ -36,6 +36,16 @@ The datasheet for users of the macro, its model and its self-test is `doc/datash
 
 Every figure below comes from a run named in its row:
 
+- **Run O**: `.ci/run` in a fresh clone of commit e778135 (the decks' chgtol 3e-15 instead of 1e-15, the
+  output latch's planted fault drawn into the sense stage's layout), empty HOME, 8 cores, nothing else
+  running, 2026-12-26. 386 unit tests passed, the rule script passed (array and the three drawn leaves);
+  `array.toml`, `wdrv.toml` and `sense.toml` SIGNOFF PASS, `rowslice.toml` SIGNOFF OPEN (rowslice_rise,
+  `signoff/pending`); `sram16x16.toml` **SIGNOFF PASS**: 52 of 52 spec items met, goals 23 of 23, planted
+  faults 4 of 4 caught. 85 min 20 s wall, 636.5 CPU minutes.
+- **Runs T**: design runs of the charge tolerance on the drawn slices (commit c943da2 with the options line
+  changed, up to eight runs at a time on the 8 cores, 2026-12-26): `macro_rw` whole at its five hardest
+  points and its first 10 cycles at tt, 1.2 V, 100 MHz, the window bench at its four points and the 30 `fall`
+  points (design notes, "The charge tolerance on the drawn slices").
 - **Run N**: `.ci/run` in a fresh clone of commit f03165b (the write driver, the sense stage and the row
   slice drawn, each signed off alone and simulated as extracted in every macro row), empty HOME, 8 cores,
   nothing else running, 2026-12-26. 386 unit tests passed, the rule script passed (array and the three
@@ -43,8 +53,9 @@ Every figure below comes from a run named in its row:
   (rowslice_rise, `signoff/pending`); `sram16x16.toml` **SIGNOFF FAIL**: 52 of 52 spec items met, goals 23
   of 23, but planted faults 2 of 4 caught: `output_latch_polarity` and `wdrv_enable_phase` patched the
   schematics of `sense` and `wdrv`, which the macro now simulates as extracted, so neither bug was
-  simulated. `wdrv_enable_phase` now patches the drawing (run F2); `output_latch_polarity` stands in
-  `signoff/pending`. 118 min 18 s wall, 868.1 CPU minutes.
+  simulated. Both now patch the drawings (runs F2 and O). 118 min 18 s wall, 868.1 CPU minutes, with
+  the decks' chgtol then 1e-15; the landing of a162436, one commit later, did not finish inside CI's
+  7,200 s.
 - **Run F2**: `signoff run signoff/sram16x16.toml --only faults` on f03165b with the write driver's
   enable fault redrawn as a patch of `layout/wdrv.tcl` (committed after it), 2026-12-26. The four patched
   copies ran: `wdrv_enable_phase` read idd_100mhz 364.4 uA (limit 200; 158.7 uA unpatched in run N),
@@ -93,44 +104,44 @@ drawn yet. "Schematic" is a hand-written netlist alone.
 
 | row | limit | figure | from | run |
 |---|---|---|---|---|
-| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
-| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
-| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array and slices | N |
-| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | 0 at all ten points (met) | transistors, extracted array and slices | N |
-| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array and slices | N |
-| access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.762 ns at -40 C, 1.761 ns at 85 C (met; 1.554 / 1.555 ns with the array alone drawn, run M) | transistors, extracted array and slices | N |
-| access_ss_3ns (stretch) | 3 ns | 1.762 ns (met) | transistors, extracted array and slices | N |
-| read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | N |
-| write margin, mean - 4 sigma, 0.85 V, worst of ten points | 50 mV | 113.9 mV at sf -40 C (met) | schematic bitcell, 200 samples a point | N |
-| array_leakage: per bit, ff 1.32 V 85 C | 2 nA | 1.669 nA (met) | extracted array | N |
-| idd_100mhz: tt 1.2 V 27 C, alternating W/R | 200 uA | 158.7 uA (met; 141.5 uA with the array alone drawn, run M) | transistors, extracted array and slices | N |
-| setup_hold_slow: inputs valid only over the stated setup and hold, ss 0.85 V -40 C 20 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
-| setup_hold_50mhz: the same at 50 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
-| setup_hold_fast: same, ff 1.32 V 85 C 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
-| setup_hold_low: same, sf 0.75 V -40 C 10 MHz | 0 | 0 (met) | transistors, extracted array and slices | N |
-| setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 2.0 / 0.05 ns | 1.909 / 0.030 ns (met) | transistors, extracted array and slices | N |
-| setup_pins_fast / hold_pins_fast | 2.0 / 0.05 ns | 1.863 / 0.040 ns (met) | transistors, extracted array and slices | N |
-| setup_pins_low / hold_pins_low | 4.6 / 0.05 ns | 4.587 / 0.026 ns (met) | transistors, extracted array and slices | N |
-| hold_mean_slow, hold_sigma_slow, goal hold_4sigma_slow_ns: one input path's hold margin, ss 0.85 V -40 C, 200 samples | mean - 4 sigma 0 ns | mean 0.502, sigma 0.062, mean - 4 sigma 0.254 ns (met) | `ctrl`'s latch clocks and one input path (schematic) | N |
-| hold_mean_fast, hold_sigma_fast, goal hold_4sigma_fast_ns: the same, ff 1.32 V 85 C | 0 ns | mean 0.117, sigma 0.0036, mean - 4 sigma 0.103 ns (met) | the same | N |
-| hold_mean_low, hold_sigma_low, goal hold_4sigma_low_ns: the same, sf 0.75 V -40 C | 0 ns | mean 0.519, sigma 0.082, mean - 4 sigma 0.193 ns (met; -0.089 ns with the first input chains, runs H) | the same | N |
-| fall_sequence: CLK's fall to PCH_B low and both latch clocks open, ss 0.85 V -40 C | 2.0 ns | 1.948 ns (met; 1.854 ns with the array alone drawn, run M; 7.8 ns before the rebuild, design runs) | transistors, extracted array and slices | N |
-| fall_trip: the trip less the last real wordline below Vtn, every corner, -40 and 85 C, 0.75, 0.85 and 1.32 V | 0 ns | 0.106 ns at ff 85 C 1.32 V, least of 30 points (met) | `ctrl` (schematic) and the extracted row slice with row 0's cells | N |
-| keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.4 mV (ff) and 1.3 mV (fs) | transistors, extracted array and slices | N |
-| model_access: model read access against a whole-macro transient at the same corner and supply | 15 % | 4.21 % tt, 4.23 % ss, 3.40 % ff, 2.89 % sf, 4.69 % fs (met; 1.4 to 1.8 % with the array alone drawn, runs M and M3) | model, against transistors, extracted array and slices | N |
-| model_access_085v: the same at 0.85 V, 20 MHz | 15 % | 3.90 % tt, 3.31 % ss, 3.32 % ff, 1.70 % sf, 6.21 % fs (met; 1.2 to 2.0 %, runs M and M3) | model, against transistors, extracted array and slices | N |
-| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | N |
-| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | N |
-| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | N |
-| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | N |
-| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | N |
-| planted faults: four, each aimed at the row it must fail | caught | 2 of 4 caught in run N (crossed_data_columns, march_element_order); wdrv_enable_phase drawn into the layout since (run F2); output_latch_polarity not caught, `signoff/pending` | | N, F2 |
+| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | O |
+| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | O |
+| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array and slices | O |
+| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | 0 at all ten points (met) | transistors, extracted array and slices | O |
+| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array and slices | O |
+| access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.770 ns at -40 C, 1.770 ns at 85 C (met; 1.762 / 1.761 ns with chgtol 1e-15, run N; 1.554 / 1.555 ns with the array alone drawn, run M) | transistors, extracted array and slices | O |
+| access_ss_3ns (stretch) | 3 ns | 1.770 ns (met) | transistors, extracted array and slices | O |
+| read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | O |
+| write margin, mean - 4 sigma, 0.85 V, worst of ten points | 50 mV | 113.9 mV at sf -40 C (met) | schematic bitcell, 200 samples a point | O |
+| array_leakage: per bit, ff 1.32 V 85 C | 2 nA | 1.669 nA (met) | extracted array | O |
+| idd_100mhz: tt 1.2 V 27 C, alternating W/R | 200 uA | 158.5 uA (met; 158.7 uA with chgtol 1e-15, run N; 141.5 uA with the array alone drawn, run M) | transistors, extracted array and slices | O |
+| setup_hold_slow: inputs valid only over the stated setup and hold, ss 0.85 V -40 C 20 MHz | 0 | 0 (met) | transistors, extracted array and slices | O |
+| setup_hold_50mhz: the same at 50 MHz | 0 | 0 (met) | transistors, extracted array and slices | O |
+| setup_hold_fast: same, ff 1.32 V 85 C 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | O |
+| setup_hold_low: same, sf 0.75 V -40 C 10 MHz | 0 | 0 (met) | transistors, extracted array and slices | O |
+| setup_pins_slow / hold_pins_slow: the window the bench gives at the pins | 2.0 / 0.05 ns | 1.910 / 0.027 ns (met) | transistors, extracted array and slices | O |
+| setup_pins_fast / hold_pins_fast | 2.0 / 0.05 ns | 1.864 / 0.040 ns (met) | transistors, extracted array and slices | O |
+| setup_pins_low / hold_pins_low | 4.6 / 0.05 ns | 4.586 / 0.023 ns (met) | transistors, extracted array and slices | O |
+| hold_mean_slow, hold_sigma_slow, goal hold_4sigma_slow_ns: one input path's hold margin, ss 0.85 V -40 C, 200 samples | mean - 4 sigma 0 ns | mean 0.501, sigma 0.062, mean - 4 sigma 0.253 ns (met) | `ctrl`'s latch clocks and one input path (schematic) | O |
+| hold_mean_fast, hold_sigma_fast, goal hold_4sigma_fast_ns: the same, ff 1.32 V 85 C | 0 ns | mean 0.117, sigma 0.0036, mean - 4 sigma 0.103 ns (met) | the same | O |
+| hold_mean_low, hold_sigma_low, goal hold_4sigma_low_ns: the same, sf 0.75 V -40 C | 0 ns | mean 0.519, sigma 0.081, mean - 4 sigma 0.193 ns (met; -0.089 ns with the first input chains, runs H) | the same | O |
+| fall_sequence: CLK's fall to PCH_B low and both latch clocks open, ss 0.85 V -40 C | 2.0 ns | 1.964 ns (met; 1.948 ns with chgtol 1e-15, run N; 1.854 ns with the array alone drawn, run M; 7.8 ns before the rebuild, design runs) | transistors, extracted array and slices | O |
+| fall_trip: the trip less the last real wordline below Vtn, every corner, -40 and 85 C, 0.75, 0.85 and 1.32 V | 0 ns | 0.105 ns at ff 85 C 1.32 V, least of 30 points (met; 0.106 ns with chgtol 1e-15, run N) | `ctrl` (schematic) and the extracted row slice with row 0's cells | O |
+| keeper: a read of 0s with a 15 us high phase, neighbours storing 1, 1.32 V 85 C | 0 | 0 at ff and fs (met); BL_rw droops 2.6 mV (ff) and 1.5 mV (fs) | transistors, extracted array and slices | O |
+| model_access: model read access against a whole-macro transient at the same corner and supply | 15 % | 4.35 % tt, 4.37 % ss, 3.23 % ff, 2.42 % sf, 4.57 % fs (met; 1.4 to 1.8 % with the array alone drawn, runs M and M3) | model, against transistors, extracted array and slices | O |
+| model_access_085v: the same at 0.85 V, 20 MHz | 15 % | 3.60 % tt, 3.09 % ss, 3.31 % ff, 1.52 % sf, 5.76 % fs (met; 1.2 to 2.0 %, runs M and M3) | model, against transistors, extracted array and slices | O |
+| bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | O |
+| bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | O |
+| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | O |
+| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | O |
+| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | O |
+| planted faults: four, each aimed at the row it must fail | caught | 4 of 4 caught: output_latch_polarity (drawn into `layout/sense.tcl`) 31 wrong bits and crossed_data_columns 2 in setup_hold_slow, wdrv_enable_phase (drawn into `layout/wdrv.tcl`) 364.0 uA in idd_100mhz, march_element_order 9 failed checks | | O |
 
-The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run of run N: the
-least gap is 0.212 ns (ff, 1.32 V, 100 MHz) and 0.527 ns at 0.85 V (ff, 85 C) (`wl_pch_gap_ns`; 0.195 and
-0.486 ns in runs M and M2 with the array alone drawn; 0.98 and 2.15 ns in run K, before the rebuilt fall
+The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run of run O: the
+least gap is 0.213 ns (ff, 1.32 V, 100 MHz) and 0.530 ns at 0.85 V (ff, 85 C) (`wl_pch_gap_ns`; 0.212 and
+0.527 ns in run N with chgtol 1e-15; 0.195 and 0.486 ns in runs M and M2 with the array alone drawn; 0.98 and 2.15 ns in run K, before the rebuilt fall
 sequence started the precharge sooner after the wordlines, as the race rows require). The margin goals per
-point (mean minus four sigma of 200 fixed-seed samples, run N; the same as runs M and
+point (mean minus four sigma of 200 fixed-seed samples, run O; the same as runs N, M and
 K's, the cell being unchanged):
 
 | point | tt -40 | tt 85 | ss -40 | ss 85 | ff -40 | ff 85 | sf -40 | sf 85 | fs -40 | fs 85 |
@@ -175,9 +186,9 @@ its Metal2 bitline and VDD tracks; the row slice (`layout/rowslice.tcl`, 20.30 u
 
 | configuration | row | limit | figure, extracted block, by corner (tt / ss / ff / sf / fs) | run |
 |---|---|---|---|---|
-| `wdrv.toml` | wdrv_fall: WEN to the low-going bitline at 10 % of VDD, 21 fF each | 1.0 ns | 0.354 / 0.548 / 0.288 / 0.494 / 0.303 ns (met) | N |
-| `sense.toml` | sense_delay: BL_rw at 50 % to Q, and OLE to Q | 0.7 ns | 0.296 / 0.489 / 0.184 / 0.375 / 0.255 ns (met) | N |
-| `rowslice.toml` | rowslice_rise: WLEN to the later wordline at 90 % of VDD | 0.35 ns | 0.374 / 0.565 / 0.275 / 0.438 / 0.347 ns (missed at tt, ss and sf; `signoff/pending`) | N |
+| `wdrv.toml` | wdrv_fall: WEN to the low-going bitline at 10 % of VDD, 21 fF each | 1.0 ns | 0.354 / 0.548 / 0.288 / 0.494 / 0.303 ns (met) | O (the same in run N) |
+| `sense.toml` | sense_delay: BL_rw at 50 % to Q, and OLE to Q | 0.7 ns | 0.296 / 0.489 / 0.184 / 0.375 / 0.255 ns (met) | O (the same in run N) |
+| `rowslice.toml` | rowslice_rise: WLEN to the later wordline at 90 % of VDD | 0.35 ns | 0.374 / 0.565 / 0.275 / 0.438 / 0.347 ns (missed at tt, ss and sf; `signoff/pending`) | O (the same in run N) |
 
 Extracted wiring capacitance a line (the sum of the capacitors that Magic extracts on each line, in run K's
 netlist `build/signoff/array/netlists/array.spice`), against the schematic estimates of the first cut:
@@ -197,48 +208,47 @@ to 1.556 ns with the fall-sequence rebuild (runs V).
 ### Simulation cost
 
 CPU seconds of ngspice's analysis (its own `rusage`) and, for `macro_rw`, its Newton iterations in
-thousands: run N on commit f03165b (the three slices extracted; eight runs at a time on the 8 cores, about
-30 ms an iteration), with runs V's on the periphery before the slices were drawn beside them where they
-differ by more than 5 %:
+thousands: run O on commit e778135 (chgtol 3e-15; eight runs at a time on the 8 cores, about 29 ms an
+iteration), with run N's (chgtol 1e-15, the same circuits) beside them:
 
 | `macro_rw` point | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro_rw`, own supply, 100 MHz (66 cycles) | 2,033 (64.6k; runs V 1,835) | 2,122 (67.9k; 1,964) | 1,899 (58.0k; 1,604) | 1,991 (66.0k; 1,682) | 1,957 (61.0k; 1,743) |
-| `macro_rw`, 0.85 V, 20 MHz, -40 C | 1,996 (67.5k) | 2,185 (69.3k; 1,869) | 1,944 (63.6k; 2,179) | 1,961 (67.1k) | 2,113 (69.2k) |
-| `macro_rw`, 0.85 V, 20 MHz, 85 C | 1,949 (61.9k; 1,785) | 1,973 (64.8k) | 1,688 (58.0k; 1,545) | 1,930 (61.9k; 1,566) | 1,874 (62.5k) |
-| `macro_rw`, 0.75 V, 10 MHz | 1,854 (64.2k) | 2,153 (72.3k) | 1,817 (58.7k; 1,618) | 2,090 (66.4k) | 1,984 (64.1k; 1,826) |
+| `macro_rw`, own supply, 100 MHz (66 cycles) | 1,414 (48.9k; run N 2,033, 64.6k) | 1,451 (50.9k; 2,122, 67.9k) | 1,375 (46.4k; 1,899, 58.0k) | 1,414 (49.2k; 1,991, 66.0k) | 1,354 (46.8k; 1,957, 61.0k) |
+| `macro_rw`, 0.85 V, 20 MHz, -40 C | 1,455 (51.3k; 1,996, 67.5k) | 1,533 (53.0k; 2,185, 69.3k) | 1,364 (48.2k; 1,944, 63.6k) | 1,457 (50.6k; 1,961, 67.1k) | 1,479 (52.3k; 2,113, 69.2k) |
+| `macro_rw`, 0.85 V, 20 MHz, 85 C | 1,312 (46.6k; 1,949, 61.9k) | 1,477 (49.6k; 1,973, 64.8k) | 1,292 (45.0k; 1,688, 58.0k) | 1,338 (45.9k; 1,930, 61.9k) | 1,338 (46.7k; 1,874, 62.5k) |
+| `macro_rw`, 0.75 V, 10 MHz | 1,447 (49.7k; 1,854, 64.2k) | 1,551 (54.3k; 2,153, 72.3k) | 1,335 (45.5k; 1,817, 58.7k) | 1,470 (51.7k; 2,090, 66.4k) | 1,428 (49.0k; 1,984, 64.1k) |
 
-| bench | run N | runs V |
+| bench | run O | run N |
 |---|---|---|
-| `macro_words`, tt 1.2 V, 100 MHz (34 cycles) | 1,105 | 1,106 |
-| `macro_idd`, tt 1.2 V, 100 MHz (11 cycles) | 326 | 378 |
-| `macro_access`, ss 1.08 V, -40 / 85 C (6 cycles) | 187 / 160 | 185 / 219 |
-| `macro_window` (7 cycles): ss -40 C 0.85 V 20 MHz / 50 MHz, ff 85 C 1.32 V, sf -40 C 0.75 V | 294 / 240 / 275 / 305 | 323 / 313 / 310 / 369 |
-| `macro_keeper`, 1.32 V, 85 C, ff / fs | 102 / 94 | 128 / 107 |
-| `fall`, 30 points (the DC sweep for Vtn and two cycles) | 1,090 in all | 1,314 in all |
-| `cell_margins`, one sample (2,000 in all) | not timed | 0.4 |
-| `model_check` a corner (its own `model_check_cpu_s`, all its decks) | 920 tt, 962 ss, 810 ff, 963 sf, 882 fs | 868 (tt) |
-| `hold`, 200 samples at one window point (one input path) | not timed | 261 in all (sf, -40 C, 0.75 V; `signoff sim -j 3`, ngspice and the script together) |
-| the three leaf configurations (`wdrv`, `sense`, `rowslice`: DRC, LVS, extraction, one row at five corners), side by side | under a minute of wall time in all | - |
+| `macro_words`, tt 1.2 V, 100 MHz (34 cycles) | 677 | 1,105 |
+| `macro_idd`, tt 1.2 V, 100 MHz (11 cycles) | 252 | 326 |
+| `macro_access`, ss 1.08 V, -40 / 85 C (6 cycles) | 132 / 131 | 187 / 160 |
+| `macro_window` (7 cycles): ss -40 C 0.85 V 20 MHz / 50 MHz, ff 85 C 1.32 V, sf -40 C 0.75 V | 188 / 198 / 175 / 216 | 294 / 240 / 275 / 305 |
+| `macro_keeper`, 1.32 V, 85 C, ff / fs | 67 / 75 | 102 / 94 |
+| `fall`, 30 points (the DC sweep for Vtn and two cycles) | 800 in all | 1,090 in all |
+| `model_check` a corner (its own `model_check_cpu_s`, all its decks) | 647 tt, 701 ss, 630 ff, 641 sf, 621 fs | 920 tt, 962 ss, 810 ff, 963 sf, 882 fs |
+| `hold`, 200 samples at one window point (one input path) | not timed (its deck prints no `rusage`) | not timed |
+| the four planted faults, side by side after the rows (each one patched copy, its build and its row) | 232 s of wall time | - |
+| the three leaf configurations (`wdrv`, `sense`, `rowslice`: DRC, LVS, extraction, one row at five corners), side by side | under a minute of wall time in all | under a minute |
 
-The seconds a run vary by about 10 % with the load beside it (run N's eight at once against runs V's nine);
-the iterations are the lasting figure: the slices' extracted wiring adds 1 to 4 % at the points above
-(tt, 1.2 V: 64,648 against 62,211).
-
-Levers measured on the first 24 cycles of `macro_rw` at tt, 1.2 V, 100 MHz, and the whole runs that decided
-them, are in the design notes ("CI levers measured on the rebuilt fall sequence"). Kept: the rebuilt fall
-sequence (62,211 iterations and 1,906 CPU s for the whole tt, 1.2 V run against run K's 67,322 and 2,271;
-design run); the planted fault of crossed data columns now runs the seven-cycle window bench instead of the
-34-cycle `macro_words` (the fault read 2 wrong bits there, applied by hand to a copy). Not kept: reltol
-2e-3 (47,101 iterations and 1,552 s at tt, 1.2 V in run L, 0.70 times run K's) stopped two of the twenty
-runs in run L, and reltol 4e-3, the default chgtol, trapezoidal integration and chgtol 5e-15 each stopped at
-least one hard case. Newton iterations a cycle of `macro_rw` at tt, 1.2 V, 100 MHz: 1,020 in run K, 943
-with the rebuilt fall sequence (runs V), 980 with the slices extracted (run N). The whole CI took 868.1 CPU
-minutes and 118 min 18 s on this host in run N, nothing else running (runs V's sum was about 940 with nine
-runs at a time), against the 230 that two cores allow in 120 minutes: `ci_time` stands in
-`signoff/pending`. The landings of commits a5eb116 and 6d43cd1 passed CI in 6,499 s and 6,980 s on the
-landing machine. One more lever was measured and not kept: the kit's model card an instance costs memory,
-not time (design notes). No row, corner, temperature, sample or cycle was dropped.
+The seconds a run vary by about 10 % with the load beside it; the iterations are the lasting figure.
+Newton iterations a cycle of `macro_rw` at tt, 1.2 V, 100 MHz: 1,020 in run K, 943 with the rebuilt fall
+sequence (runs V), 980 with the slices extracted (run N), 741 with chgtol 3e-15 (run O). Levers measured
+on the first cycles of `macro_rw` at tt, 1.2 V, 100 MHz, and the whole runs that decided them, are in the
+design notes ("CI levers measured on the rebuilt fall sequence", "The charge tolerance on the drawn
+slices"). Kept: the rebuilt fall sequence (62,211 iterations and 1,906 CPU s for the whole tt, 1.2 V run
+against run K's 67,322 and 2,271; design run); chgtol 3e-15 instead of 1e-15 (48,919 iterations and
+1,414 s against run N's 64,648 and 2,033; 0.74 to 0.80 times the iterations at the twenty `macro_rw` points); the
+planted fault of crossed data columns runs the seven-cycle window bench instead of the 34-cycle
+`macro_words`. Not kept: ngspice's default chgtol (0.58 times the iterations on the first 10 cycles) still
+stops `macro_rw` at fs, -40 C, 0.85 V; reltol 2e-3 stopped two of the twenty runs in run L; reltol 4e-3,
+trapezoidal integration and chgtol 5e-15 each stopped at least one hard case on the periphery before the
+fall-sequence rebuild; Gear's maxord 3 or 4 takes the same steps as 2; the kit's model card an instance
+costs memory, not time (design notes). The whole CI took 636.5 CPU minutes and 85 min 20 s on this host
+in run O, nothing else running (run N: 868.1 and 118 min 18 s), against the 230 that two cores allow in
+120 minutes: `ci_time` stands in `signoff/pending`. The landings of commits a5eb116 and 6d43cd1 passed CI
+in 6,499 s and 6,980 s on the landing machine, and that of a162436 (chgtol 1e-15 with the slices drawn)
+did not finish inside 7,200 s. No row, corner, temperature, sample or cycle was dropped.
 
 ## Use
 
@@ -301,8 +311,8 @@ edge, and every input pin has the clock pin's driver and 10 fF of wire (the CLK 
 | setup of A, D, WE before CLK rises (stated) | 2.0 ns | 2.0 ns | 2.0 ns | 4.6 ns |
 | hold of A, D, WE after CLK rises (stated) | 0.05 ns | 0.05 ns | 0.05 ns | 0.05 ns |
 | CLK to WLEN (`ctrl` with `rowdec`, crossings, before the fall-sequence rebuild) | 0.70 ns | | 0.14 ns | 0.83 ns (sf, -40 C) |
-| fall sequence, CLK's fall to PCH_B low and the latches open (window bench, run N) | 1.95 ns | | 0.37 ns | 2.43 ns (sf, -40 C) |
-| read access, last Q crossing (run N) | | 1.76 ns (-40 and 85 C) | | |
+| fall sequence, CLK's fall to PCH_B low and the latches open (window bench, run O) | 1.96 ns | | 0.37 ns | 2.45 ns (sf, -40 C) |
+| read access, last Q crossing (run O) | | 1.77 ns (-40 and 85 C) | | |
 
 ## Files
 

@@ -20,6 +20,11 @@ Every figure in this sheet names its source and its run:
 - **model**: `model/sram16x16_model.sv` with parameters that `model_check` measured at the same corner;
 - **logic**: the self-test in Icarus and through the kit's stock OpenROAD flow.
 
+- **Run O**: `.ci/run` in a fresh clone of commit e778135 (the decks' charge tolerance chgtol 3e-15
+  instead of 1e-15; the output latch's planted fault drawn into the sense stage's layout), 2026-12-26:
+  `array.toml`, `wdrv.toml` and `sense.toml` SIGNOFF PASS, `rowslice.toml` SIGNOFF OPEN (its rise row, Open
+  items); `sram16x16.toml` SIGNOFF PASS: every specification row met, goals 23 of 23, planted faults 4 of 4
+  caught (README). Every figure below marked run O comes from it.
 - **Run N**: `.ci/run` in a fresh clone of commit f03165b (the write driver, sense stage and row slice drawn
   and extracted in every macro row), 2026-12-26: `array.toml`, `wdrv.toml` and `sense.toml` SIGNOFF PASS,
   `rowslice.toml` SIGNOFF OPEN (its rise row, Open items); `sram16x16.toml` SIGNOFF FAIL only on two planted
@@ -105,7 +110,7 @@ sampled at the next rising edge.
 The clocks are those at which the checkerboard rows ran (100 MHz at each corner's own supply of 1.08 to
 1.32 V, 20 MHz at 0.85 V), with a half-cycle high phase. The low phase must hold the fall sequence (the
 wordlines down; then WEN and OLE down and the input latches open; then PCH_B down) and then the inputs' way
-through the reopened latches to the decoder. At ss, -40 C, 0.85 V the fall sequence takes 1.95 ns in the
+through the reopened latches to the decoder. At ss, -40 C, 0.85 V the fall sequence takes 1.96 ns in the
 whole macro (row fall_sequence, at most 2.0 ns), and the window bench at 50 MHz there reads back with 0 wrong
 bits (row setup_hold_50mhz). The sheet still rates 0.85 V at 20 MHz, the clock at which the checkerboard
 ran at every corner; the highest clocks below are the window bench's, not ratings. 0.75 V at 10 MHz is a
@@ -139,12 +144,12 @@ inputs must then be valid before CLK falls.
 
 ## Setup and hold
 
-| supply | setup of A, D, WE before CLK rises | hold after CLK rises | the rows that hold them (run N) |
+| supply | setup of A, D, WE before CLK rises | hold after CLK rises | the rows that hold them (run O) |
 |---|---|---|---|
-| 0.85 V | 2.0 ns | 0.05 ns | setup_hold_slow (ss, -40 C, 20 MHz) and setup_hold_50mhz (ss, -40 C, 50 MHz): 0 wrong bits; the bench's window at the pins 1.909 ns of setup and 0.030 ns of hold (at 20 and at 50 MHz) |
+| 0.85 V | 2.0 ns | 0.05 ns | setup_hold_slow (ss, -40 C, 20 MHz) and setup_hold_50mhz (ss, -40 C, 50 MHz): 0 wrong bits; the bench's window at the pins 1.910 ns of setup and 0.027 ns of hold (at 20 and at 50 MHz) |
 | 1.08 V | 2.0 ns | 0.05 ns | no window row at this supply; it lies between the two points above and below, and rw_corners at ss and sf (1.08 V, 100 MHz) and access_ss change the inputs 0.05 ns after each edge: 0 wrong bits |
-| 1.32 V | 2.0 ns | 0.05 ns | setup_hold_fast (ff, 85 C, 100 MHz): 0 wrong bits; window at the pins 1.863 / 0.040 ns |
-| 0.75 V (stretch) | 4.6 ns | 0.05 ns | setup_hold_low (sf, -40 C, 10 MHz): 0 wrong bits; window at the pins 4.587 / 0.026 ns |
+| 1.32 V | 2.0 ns | 0.05 ns | setup_hold_fast (ff, 85 C, 100 MHz): 0 wrong bits; window at the pins 1.864 / 0.040 ns |
+| 0.75 V (stretch) | 4.6 ns | 0.05 ns | setup_hold_low (sf, -40 C, 10 MHz): 0 wrong bits; window at the pins 4.586 / 0.023 ns |
 
 Timing at the pins is from CLK's 50 % crossing. `macro_window` holds the inputs valid only over the stated
 window, with their complement outside it, and reads back both the words addressed and the words a late latch
@@ -160,9 +165,9 @@ hold_4sigma_*_ns at least 0; `make hold-mismatch`):
 
 | point | mean | sigma | mean - 4 sigma | run |
 |---|---|---|---|---|
-| ss, -40 C, 0.85 V, 20 MHz | 0.502 ns | 0.062 ns | 0.254 ns | H, M, N |
-| ff, 85 C, 1.32 V, 100 MHz | 0.117 ns | 0.0036 ns | 0.103 ns | H, M, N |
-| sf, -40 C, 0.75 V, 10 MHz | 0.519 ns | 0.082 ns | 0.193 ns | H, M, N |
+| ss, -40 C, 0.85 V, 20 MHz | 0.501 ns | 0.062 ns | 0.253 ns | O (0.502 / 0.254 ns in runs H, M and N) |
+| ff, 85 C, 1.32 V, 100 MHz | 0.117 ns | 0.0036 ns | 0.103 ns | O, H, M, N |
+| sf, -40 C, 0.75 V, 10 MHz | 0.519 ns | 0.081 ns | 0.193 ns | O (sigma 0.082 ns in runs H, M and N) |
 
 The input chains' NMOS are two fingers since these runs' design step: with one finger, mean minus four
 sigma was -0.089 ns at sf, -40 C, 0.75 V (design notes).
@@ -174,8 +179,8 @@ wordline rises late and the read access grows; the stated setup leaves it unchan
 ## Characteristics
 
 Unless a row says otherwise: transistors, extracted array and slices (the array, the write drivers, the
-sense stages and the row slices as Magic extracts them; `ctrl` and the predecoder hand-written), run N
-(commit f03165b). Limits are the specification's.
+sense stages and the row slices as Magic extracts them; `ctrl` and the predecoder hand-written), run O
+(commit e778135). Limits are the specification's.
 
 **Function** — the checkerboard and its inverse written to all 16 words and read back (wrong bits):
 
@@ -193,41 +198,41 @@ pattern) at each corner:
 
 | corner, supply, temperature | transistors, extracted | model | model error | limit |
 |---|---|---|---|---|
-| ss, 1.08 V, -40 C | 1.762 ns (1.554 ns with the array alone drawn, run M) | 1.687 ns | 4.23 % | 4 ns (stretch 3 ns) |
-| ss, 1.08 V, 85 C | 1.761 ns | | | 4 ns (stretch 3 ns) |
-| tt, 1.20 V, 27 C | 1.075 ns | 1.030 ns | 4.21 % | model: 15 % |
-| ff, 1.32 V, 85 C | 0.749 ns | 0.724 ns | 3.40 % | model: 15 % |
-| sf, 1.08 V, -40 C | 1.352 ns | 1.313 ns | 2.89 % | model: 15 % |
-| fs, 1.32 V, 85 C | 0.945 ns | 0.900 ns | 4.69 % | model: 15 % |
-| tt, 0.85 V, 27 C, 20 MHz | 2.690 ns | 2.585 ns | 3.90 % | model: 15 % |
-| ss, 0.85 V, -40 C, 20 MHz | 4.422 ns | 4.276 ns | 3.31 % | model: 15 % |
-| ff, 0.85 V, 85 C, 20 MHz | 1.790 ns | 1.730 ns | 3.32 % | model: 15 % |
-| sf, 0.85 V, -40 C, 20 MHz | 3.026 ns | 2.975 ns | 1.70 % | model: 15 % |
-| fs, 0.85 V, 85 C, 20 MHz | 2.578 ns | 2.418 ns | 6.21 % | model: 15 % |
+| ss, 1.08 V, -40 C | 1.770 ns (1.762 ns with chgtol 1e-15, run N; 1.554 ns with the array alone drawn, run M) | 1.693 ns | 4.37 % | 4 ns (stretch 3 ns) |
+| ss, 1.08 V, 85 C | 1.770 ns | | | 4 ns (stretch 3 ns) |
+| tt, 1.20 V, 27 C | 1.082 ns | 1.035 ns | 4.35 % | model: 15 % |
+| ff, 1.32 V, 85 C | 0.753 ns | 0.728 ns | 3.23 % | model: 15 % |
+| sf, 1.08 V, -40 C | 1.357 ns | 1.324 ns | 2.42 % | model: 15 % |
+| fs, 1.32 V, 85 C | 0.949 ns | 0.906 ns | 4.57 % | model: 15 % |
+| tt, 0.85 V, 27 C, 20 MHz | 2.709 ns | 2.612 ns | 3.60 % | model: 15 % |
+| ss, 0.85 V, -40 C, 20 MHz | 4.458 ns | 4.320 ns | 3.09 % | model: 15 % |
+| ff, 0.85 V, 85 C, 20 MHz | 1.802 ns | 1.742 ns | 3.31 % | model: 15 % |
+| sf, 0.85 V, -40 C, 20 MHz | 3.045 ns | 2.999 ns | 1.52 % | model: 15 % |
+| fs, 0.85 V, 85 C, 20 MHz | 2.592 ns | 2.442 ns | 5.76 % | model: 15 % |
 
 The slices' extracted wiring slows the read by about 0.2 ns at ss, 1.08 V (the sense stage's own wiring
 about 0.08 ns, the rest in the wordline's rise and WLEN's load); the specification clocks 0.85 V at 20 MHz,
 where the high phase is 25 ns. The model's error grew from 1.2 to 2.1 % (runs M and M3) to 1.7 to 6.2 %
-with the slices extracted; the model now reads 3 to 6 % fast at every corner, and the cause was not traced
-(the limit is 15 %). The model's delays at tt, 1.2 V are now 0.584 (clock to wordline) + 0.135 (bitline to
-the sense trip point) + 0.310 ns (sense to Q) (`model_check` at tt, run N).
+with the slices extracted (run N; 1.5 to 5.8 % in run O); the model reads 2 to 6 % fast at every corner, and
+the cause was not traced (the limit is 15 %). The model's delays at tt, 1.2 V are 0.587 (clock to
+wordline) + 0.135 (bitline to the sense trip point) + 0.313 ns (sense to Q) (`model_check` at tt, run O).
 
 **Power**:
 
 | figure | tt | ss | ff | sf | fs | source | limit |
 |---|---|---|---|---|---|---|---|
-| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 158.7 uA (141.5 uA with the array alone drawn, run M) | | | | | transistors, extracted | 200 uA |
-| the same pattern at each corner's own supply and temperature, 100 MHz | 157.1 uA | 138.7 uA | 181.4 uA | 141.3 uA | 175.3 uA | model (block runs, `model_check`) | |
+| supply current, alternating writes and reads of a checkerboard, 1.2 V, 27 C, 100 MHz | 158.5 uA (158.7 uA with chgtol 1e-15, run N; 141.5 uA with the array alone drawn, run M) | | | | | transistors, extracted | 200 uA |
+| the same pattern at each corner's own supply and temperature, 100 MHz | 157.1 uA | 138.7 uA | 181.8 uA | 141.2 uA | 175.7 uA | model (block runs, `model_check`) | |
 | array leakage a bit, 1.32 V, 85 C, wordlines low, bitlines precharged | | | 1.669 nA | | | extracted array | 2 nA |
 
-The model's energy a cycle of that pattern at tt, 1.2 V is 1.885 pJ (157.1 uA), 1.0 % below the
-transistors' 158.7 uA. The supply current rose from 110.8 uA with the periphery rebuild, mostly in the
+The model's energy a cycle of that pattern at tt, 1.2 V is 1.885 pJ (157.1 uA), 0.9 % below the
+transistors' 158.5 uA. The supply current rose from 110.8 uA with the periphery rebuild, mostly in the
 input delays (6.9 fJ a toggle at tt), to 137.7 uA with the fall-sequence rebuild (its wider WLEN driver,
 wordline gates, precharge stack and enable drivers), to 141.5 uA with the input chains' doubled NMOS and
-wire, and to 158.7 uA with the slices' extracted wiring (design notes).
+wire, and to 158.7 uA with the slices' extracted wiring (run N; 158.5 uA in run O) (design notes).
 
-**Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run N; the same as
-runs K and M, the bitcell and its deck being unchanged):
+**Bitcell margins** at 0.85 V, mean minus four sigma of 200 fixed-seed samples (schematic, run O; the same as
+runs K, M and N, the bitcell and its deck being unchanged):
 
 | point | tt -40 | tt 85 | ss -40 | ss 85 | ff -40 | ff 85 | sf -40 | sf 85 | fs -40 | fs 85 | limit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -235,10 +240,10 @@ runs K and M, the bitcell and its deck being unchanged):
 | write margin (mV) | 153.1 | 221.2 | 118.5 | 181.0 | 190.3 | 256.4 | 113.9 | 176.6 | 194.0 | 263.7 | 50 |
 
 The model's supply floor `vmin` (the higher supply where a fit of mean minus four sigma reaches zero) is
-0.43 V (tt), 0.54 V (ss), 0.37 V (ff), 0.60 V (sf) and 0.37 V (fs) (run N, as in run K).
+0.43 V (tt), 0.54 V (ss), 0.37 V (ff), 0.60 V (sf) and 0.37 V (fs) (run O, as in runs K and N).
 
 **Fall sequence and replica race** — the fall bench (`ctrl` and `rowdec`, its row slices extracted, with row 0's cells and wires, a
-write and a read of word 0; run N), at every corner, both temperature ends and three supplies. The fall
+write and a read of word 0; run O), at every corner, both temperature ends and three supplies. The fall
 sequence runs from CLK's fall to the last of PCH_B falling and both latch clocks opening; the race is the
 time from the last real wordline going below the pass gates' Vtn (100 nA x W/L at 50 mV, the lower of
 PG_rw and PG_w) to the trip (the first of WEN, OLE and PCH_B falling or latch_open rising), the least of the
@@ -246,21 +251,22 @@ write's and the read's fall (row fall_trip, at least 0):
 
 | fall sequence / race (ns) | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| 0.75 V, -40 C | 2.30 / 0.893 | 3.66 / 1.503 | 1.52 / 0.555 | 2.40 / 0.907 | 2.29 / 0.859 |
-| 0.75 V, 85 C | 1.70 / 0.619 | 2.56 / 0.983 | 1.19 / 0.404 | 1.73 / 0.609 | 1.72 / 0.601 |
-| 0.85 V, -40 C | 1.36 / 0.509 | 1.92 / 0.754 | 0.98 / 0.349 | 1.39 / 0.505 | 1.36 / 0.493 |
-| 0.85 V, 85 C | 1.15 / 0.405 | 1.60 / 0.590 | 0.85 / 0.284 | 1.16 / 0.397 | 1.17 / 0.395 |
-| 1.32 V, -40 C | 0.41 / 0.135 | 0.49 / 0.169 | 0.34 / 0.107 | 0.41 / 0.134 | 0.41 / 0.133 |
-| 1.32 V, 85 C | 0.44 / 0.137 | 0.54 / 0.176 | 0.36 / 0.106 | 0.44 / 0.136 | 0.44 / 0.135 |
+| 0.75 V, -40 C | 2.33 / 0.896 | 3.70 / 1.527 | 1.53 / 0.558 | 2.42 / 0.913 | 2.32 / 0.869 |
+| 0.75 V, 85 C | 1.71 / 0.620 | 2.58 / 0.989 | 1.20 / 0.404 | 1.74 / 0.612 | 1.74 / 0.606 |
+| 0.85 V, -40 C | 1.38 / 0.514 | 1.94 / 0.763 | 0.99 / 0.349 | 1.39 / 0.507 | 1.38 / 0.500 |
+| 0.85 V, 85 C | 1.16 / 0.406 | 1.61 / 0.594 | 0.86 / 0.283 | 1.17 / 0.397 | 1.18 / 0.398 |
+| 1.32 V, -40 C | 0.41 / 0.136 | 0.49 / 0.169 | 0.34 / 0.107 | 0.41 / 0.135 | 0.41 / 0.133 |
+| 1.32 V, 85 C | 0.44 / 0.136 | 0.54 / 0.176 | 0.36 / 0.105 | 0.44 / 0.135 | 0.45 / 0.134 |
 
-The least race is 0.106 ns, at ff, 85 C, 1.32 V (row fall_trip, at least 0, run N; `make fall`). The
-sequence is longest at ss, -40 C: 1.92 ns at 0.85 V and 3.66 ns at the 0.75 V stretch supply; in the whole
-macro the window bench gives 1.948 ns there (row fall_sequence, at most 2.0 ns; 1.854 ns with the array
-alone drawn, run M). The drawn row slices load WLEN with their wiring, so WLEN and the replica behind it
+The least race is 0.105 ns, at ff, 85 C, 1.32 V (row fall_trip, at least 0, run O; 0.106 ns in run N with
+chgtol 1e-15; `make fall`). The sequence is longest at ss, -40 C: 1.94 ns at 0.85 V and 3.70 ns at the
+0.75 V stretch supply; in the whole macro the window bench gives 1.964 ns there (row fall_sequence, at most
+2.0 ns; 1.948 ns with chgtol 1e-15, run N; 1.854 ns with the array alone drawn, run M). The decks' looser
+charge test (3e-15 instead of 1e-15) places these edges up to 0.04 ns later (about 1 %). The drawn row slices load WLEN with their wiring, so WLEN and the replica behind it
 fall later and the whole sequence grew by about 5 % at every point; the race, which compares the replica
 with the real wordlines that WLEN also turns off, did not move.
 
-**Self-test** (logic, run N, the same as run K): its bench on the model reports 0 failed checks over nine cases (fault-free at
+**Self-test** (logic, run O, the same as runs K and N): its bench on the model reports 0 failed checks over nine cases (fault-free at
 1.2 V and at 0.85 V with the model's 0.85 V delays, stuck-at 0 and 1, a bit that cannot rise, coupling faults
 up and down, an aliased address, and a supply below the model's floor, each with its expected map of failing
 addresses); 0 unknown outputs after reset in Icarus; through the kit's stock OpenROAD flow at 100 MHz with a
@@ -287,10 +293,10 @@ taken over 200 samples by the sign-off rows). Schematic bitcell, `make model-run
 
 The access and map curves below were made on the periphery before the fall-sequence rebuild (Sweeps,
 above); the rebuild moved the read access at ss, 1.08 V from 1.354 to 1.556 ns (runs V), the drawn slices
-to 1.762 ns (run N), and the fall sequence that set the map's 0.60 V floor is now far shorter. They stand
+to 1.762 ns (run N; 1.770 ns in run O), and the fall sequence that set the map's 0.60 V floor is now far shorter. They stand
 until they run again. The highest-clock curve and the minimum phases ran on the rebuilt periphery before
 the slices were drawn, whose wiring lengthens the fall sequence by about 5 % (Fall sequence, above); they
-have not run again either.
+have not run again either, and the minimum phases ran with the decks' chgtol still 1e-15.
 
 ![access against supply](img/access.png)
 
@@ -422,17 +428,16 @@ ahead of this block's clock tree.
 
 These stand in `signoff/pending`, which CI prints, each with its reason and its best figure:
 
-- CI's time: the twenty `macro_rw` runs still need a charge tolerance of 1e-15 C at the default reltol; the
-  rebuilt fall sequence saves about 8 % of their iterations, and every milder setting tried stopped at least
-  one transient (design notes). The whole CI needs about 940 CPU minutes on this host, against the 230 that
-  a two-core machine allows in 120 minutes; the landing of commit a5eb116 passed CI in 6,499 s on the
-  landing machine. Run M, on this host with design runs beside it, did not finish every `macro_rw` run
-  inside its time-out.
+- CI's time: the decks need a charge tolerance of 3e-15 C at the default reltol (ngspice's default, 1e-14 C,
+  still stops `macro_rw` at fs, -40 C, 0.85 V); 3e-15 takes about 0.76 times the Newton iterations of the
+  1e-15 used before, and the rebuilt fall sequence saved about 8 % (design notes). The whole CI took 636.5 CPU
+  minutes and 85 min 20 s on this host's 8 cores (run O; 868.1 CPU minutes with 1e-15, run N), against the
+  230 that a two-core machine allows in 120 minutes.
 - The map, the access sweep, the model runs and the crossings table are the periphery's before the
   fall-sequence rebuild (Sweeps and Crossings, above).
 
 - The drawn row slice's wordline rise, WLEN to the later wordline at 90 % of VDD, misses the read budget's
-  0.35 ns share at tt, ss and sf (0.374, 0.565 and 0.438 ns extracted, run N); the read access that it is a
+  0.35 ns share at tt, ss and sf (0.374, 0.565 and 0.438 ns extracted, runs N and O); the read access that it is a
   part of meets its budget and its limit (Timing, above).
 
 Not built yet, and so not stated here: `ctrl` with its replica row and the predecoder drawn, the top cell

@@ -635,4 +635,8 @@ input delay chains stood 0.29 V above VDD and 0.22 V below VSS from earlier kick
 with it the window bench gave 0 wrong bits at its four points, its fall sequence at ss, -40 C, 0.85 V
 1.964 ns (1.948 with 1e-15; 1.987 with the default: the looser the charge test, the later the edges it
 places), and the 30 `fall` points kept the replica race (least margin 0.105 ns at ff, 85 C, 1.32 V, against
-0.106). The whole CI on it is run O (README).
+0.106). The whole CI on it, run O (`.ci/run` in a fresh clone of commit e778135, 8 cores, nothing else
+running), ended SIGNOFF PASS in 85 min 20 s and 636.5 CPU minutes, against run N's 118 min 18 s and 868.1
+with 1e-15: the twenty `macro_rw` runs took 0.74 to 0.80 times run N's iterations (tt, 1.2 V, 100 MHz:
+48,919 and 1,414 s against 64,648 and 2,033 s), all with 0 wrong bits, and the read access at ss, 1.08 V
+moved from 1.762 to 1.770 ns. Two cores would still need about 320 minutes (`ci_time`).
