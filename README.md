@@ -86,12 +86,14 @@ Every figure below comes from a run named in its row:
   SIGNOFF PASS on both configurations in 135 min 51 s and 917.6 CPU minutes.
 - **Crossings**: `make crossings`, 2026-12-25, on commit a81a908, table in `doc/crossings.md` (the periphery
   before the fall-sequence rebuild; not run again).
-- **Sweeps**: `make phases`, 2026-12-26, 39 runs on commit 59f041c (the slices drawn; t_CH,min at 0.85 V
-  now 4.8 ns, against 3.6 ns before); `make fmax`, 2026-12-26, 63 runs on the circuits of commit 638b474
-  (before the slices were drawn, so the highest clocks are now lower; not run again);
-  `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-25, on commits b3b8730
-  to a81a908 (the periphery before the fall-sequence rebuild; not run again, `signoff/pending`); all
-  recorded in `doc/data/` and drawn in the datasheet.
+- **Sweeps**: `make fmax` (68 runs; the highest clock at 0.85 V 105 MHz at ss, -40 C, against 140 MHz
+  before the slices were drawn), `make access-sweep` (30 runs) and `make model-runs` (5 runs), 2026-12-26,
+  on commit 51553b0 (the slices drawn, the decks' chgtol 3e-15), four runs at a time after run O; `make
+  phases`, 2026-12-26, 39 runs on commit 59f041c (the slices drawn, chgtol 1e-15; t_CH,min at 0.85 V 4.8 ns,
+  against 3.6 ns before); `make shmoo` and `make butterfly`, 2026-12-25, on commits b3b8730 to a81a908 (the
+  periphery before the fall-sequence rebuild; not run again, `signoff/pending`); all recorded in
+  `doc/data/` and drawn in the datasheet. `model/params_tt.txt` is the tt run's parameter file of this
+  `make model-runs` (the self-test's bench, run on it by hand, reports 0 failed checks).
 - **Design runs**: single benches while designing, named in `doc/design-notes.md`.
 
 "Transistors, extracted array" is the whole macro in ngspice, every block as `sg13_lv` PSP devices, with

@@ -45,11 +45,12 @@ Every figure in this sheet names its source and its run:
   on the 8 cores, 2026-12-26.
 - **Run K**: `.ci/run` on commit 8de3aef, 2026-12-25 (the whole of CI: unit tests, the layout rule script,
   `signoff run` of both configurations, SIGNOFF PASS): the periphery before the fall-sequence rebuild.
-- **Sweeps**: `make phases`, 2026-12-26, on commit 59f041c (39 runs, the slices drawn); `make fmax`,
-  2026-12-26, on the circuits of commit 638b474 (63 runs, before the slices were drawn). `make shmoo`, `make access-sweep`, `make model-runs` and `make butterfly`, 2026-12-25, on commits
-  b3b8730 to a81a908, **the periphery before the fall-sequence rebuild and the decks before the shared
-  options line**, not run again on this macro (`signoff/pending`, `sweeps_rerun`); the butterfly is the
-  bitcell's alone and does not move. Each point is one `signoff sim` run recorded in `doc/data/` with its
+- **Sweeps**: `make fmax` (68 runs), `make access-sweep` (30 runs) and `make model-runs` (5 runs),
+  2026-12-26, on commit 51553b0 (the slices drawn, the decks' chgtol 3e-15), four runs at a time;
+  `make phases`, 2026-12-26, on commit 59f041c (39 runs, the slices drawn, chgtol 1e-15). `make shmoo` and
+  `make butterfly`, 2026-12-25, on commits b3b8730 to a81a908, **the periphery before the fall-sequence
+  rebuild and the decks before the shared options line**, not run again on this macro (`signoff/pending`,
+  `sweeps_rerun`); the butterfly is the bitcell's alone and does not move. Each point is one `signoff sim` run recorded in `doc/data/` with its
   folder and the commit checked out when it started; `+changes` marks uncommitted files then. Up to eight
   runs shared the 8 cores, so their CPU minutes are about 1.7 times those of a run alone.
 - **Crossings**: `make crossings`, 2026-12-25, on commit a81a908 (`doc/crossings.md`), the periphery before
@@ -289,22 +290,24 @@ Both margins, mean minus four sigma of 30 fixed-seed cells (seeds 11 to 40), aga
 its own temperature, with the straight lines that the model fits from 0.40 to 0.85 V and the supply `vmin`
 where the higher of the two reaches zero. The bars are the specification's limits at 0.85 V (30 and 50 mV,
 taken over 200 samples by the sign-off rows). Schematic bitcell, `make model-runs` (runs in
-`build/sweeps/model`, 2026-12-25; doc/data/model.csv).
+`build/sweeps/model`, 2026-12-26, on commit 51553b0; doc/data/model.csv, which also records each corner's
+model access error: 4.35 % tt, 4.37 % ss, 3.23 % ff, 2.42 % sf and 4.57 % fs, as in run O).
 
-The access and map curves below were made on the periphery before the fall-sequence rebuild (Sweeps,
-above); the rebuild moved the read access at ss, 1.08 V from 1.354 to 1.556 ns (runs V), the drawn slices
-to 1.762 ns (run N; 1.770 ns in run O), and the fall sequence that set the map's 0.60 V floor is now far shorter. They stand
-until they run again. The highest-clock curve and the minimum phases ran on the rebuilt periphery before
-the slices were drawn, whose wiring lengthens the fall sequence by about 5 % (Fall sequence, above); they
-have not run again either, and the minimum phases ran with the decks' chgtol still 1e-15.
+The map below was made on the periphery before the fall-sequence rebuild (Sweeps, above), and the fall
+sequence that set its 0.60 V floor is now far shorter; it stands until it runs again. The access sweep, the
+highest-clock curve and the margins' model runs ran again on commit 51553b0 (the slices drawn, chgtol
+3e-15); the minimum phases (Operating conditions) ran on the slices with the decks' chgtol still 1e-15.
 
 ![access against supply](img/access.png)
 
 Read access from CLK (50 %) to the last crossing of the slowest Q, both Q edges, at 20 MHz, against supply at
-each corner's own temperature and at ss, 85 C. At ss, 1.08 V it is 1.354 ns (-40 C) and 1.347 ns (85 C)
-against the 4 ns limit; the slowest point of the range is ss, -40 C, 0.85 V at 3.43 ns, inside the 25 ns high
-phase of the 20 MHz clock that the specification sets at 0.85 V. Transistors, extracted array, `make
-access-sweep` (30 runs in `build/sweeps/access`, 2026-12-25, on commit b3b8730; doc/data/access.csv).
+each corner's own temperature and at ss, 85 C. At ss, 1.08 V it is 1.768 ns (-40 C) and 1.770 ns (85 C)
+against the 4 ns limit; the slowest point of the range is ss, -40 C, 0.85 V at 4.46 ns, inside the 25 ns high
+phase of the 20 MHz clock that the specification sets at 0.85 V. Transistors, extracted array and slices,
+`make access-sweep` (30 runs in `build/sweeps/access`, 2026-12-26, on commit 51553b0, the decks' chgtol
+3e-15; `+changes` in the table marks runs started while `doc/data/model.csv` and `model/params_tt.txt`, which
+no macro deck reads, were uncommitted; doc/data/access.csv). On the periphery before the fall-sequence
+rebuild (2026-12-25, commit b3b8730) it was 1.354 and 1.347 ns at ss, 1.08 V and 3.43 ns at ss, -40 C, 0.85 V.
 
 ![checkerboard pass/fail map](img/shmoo.png)
 
@@ -322,18 +325,20 @@ doc/data/shmoo.csv).
 
 The highest clock at 0.85 V, at each corner at -40 and 85 C, at which the seven-cycle window bench (two
 writes and four reads with every input valid only over the stated setup and hold, half-cycle high phase)
-reads back with 0 wrong bits, bisected on a 5 MHz grid from 50 MHz: 140 MHz at ss, -40 C (fails at 145),
-170 MHz at ss, 85 C (175), 200 MHz at tt, -40 C (205), 195 MHz at sf and at fs, -40 C (200); at tt, ff, sf
-and fs at 85 C and ff at -40 C the bench still passes at 230 MHz, the fastest clock at which it can tell its
-inputs' window from their return, so those points are not resolved. 50 MHz passes at all ten. Where it
-fails, the high phase no longer holds the write: the two writes are lost and the reads return the words from
-before them (23 wrong bits). These are not ratings; the sheet rates 20 MHz at 0.85 V. Transistors,
-extracted array, `make fmax` (63 runs in `build/sweeps/fmax`, 2026-12-26, every one on the circuits of
-commit 638b474, checked on each run's netlist; doc/data/fmax.csv). The earlier map of this curve, by the
-checkerboard bench on the periphery before the fall-sequence rebuild, gave 60 MHz at ss and 90 MHz at sf,
--40 C. **This curve predates the drawn slices**, whose wiring slowed the read at ss, -40 C, 0.85 V from
-3.43 to 4.42 ns (`model_check`, runs K and N) and raised t_CH,min there (Operating conditions): the highest
-clocks are lower now and have not been searched again (`signoff/pending`, sweeps_rerun).
+reads back with 0 wrong bits, bisected on a 5 MHz grid from 50 MHz: 105 MHz at ss, -40 C (fails at 110),
+130 MHz at ss, 85 C (135), 155 MHz at tt, -40 C (160), 185 MHz at tt, 85 C (190), 155 MHz at sf, -40 C (160),
+190 MHz at sf, 85 C (195), 150 MHz at fs, -40 C (155), 180 MHz at fs, 85 C (185) and 225 MHz at ff, -40 C
+(230); at ff, 85 C the bench still passes at 230 MHz, the fastest clock at which it can tell its inputs'
+window from their return, so that point is not resolved. 50 MHz passes at all ten. Where it fails it reads
+11 to 31 wrong bits (23 at most failing points, where the two writes are lost and the reads return the words
+from before them; the other counts were not analysed). These are not ratings; the sheet rates 20 MHz at
+0.85 V. Transistors, extracted array and slices, `make fmax` (68 runs in `build/sweeps/fmax`, 2026-12-26, on
+commit 51553b0 with the decks' chgtol 3e-15; `+changes` marks runs started while `doc/data/model.csv`,
+`doc/data/access.csv` and `model/params_tt.txt`, which no macro deck reads, were uncommitted;
+doc/data/fmax.csv). Before the slices were drawn (commit 638b474, 63 runs) the same search gave 140 MHz at
+ss, -40 C and 200 MHz at tt, -40 C: the slices' extracted wiring slowed the read (4.46 ns at ss, -40 C,
+0.85 V in the access sweep above) and lengthened the high phase that a write needs (t_CH,min at ss, -40 C,
+0.85 V from 3.6 to 4.8 ns, Operating conditions).
 
 ![write driver](img/wdrv.png) ![sense](img/sense.png)
 
@@ -433,7 +438,7 @@ These stand in `signoff/pending`, which CI prints, each with its reason and its 
   1e-15 used before, and the rebuilt fall sequence saved about 8 % (design notes). The whole CI took 636.5 CPU
   minutes and 85 min 20 s on this host's 8 cores (run O; 868.1 CPU minutes with 1e-15, run N), against the
   230 that a two-core machine allows in 120 minutes.
-- The map, the access sweep, the model runs and the crossings table are the periphery's before the
+- The map and the crossings table are the periphery's before the
   fall-sequence rebuild (Sweeps and Crossings, above).
 
 - The drawn row slice's wordline rise, WLEN to the later wordline at 90 % of VDD, misses the read budget's

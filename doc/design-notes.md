@@ -640,3 +640,9 @@ running), ended SIGNOFF PASS in 85 min 20 s and 636.5 CPU minutes, against run N
 with 1e-15: the twenty `macro_rw` runs took 0.74 to 0.80 times run N's iterations (tt, 1.2 V, 100 MHz:
 48,919 and 1,414 s against 64,648 and 2,033 s), all with 0 wrong bits, and the read access at ss, 1.08 V
 moved from 1.762 to 1.770 ns. Two cores would still need about 320 minutes (`ci_time`).
+
+After run O, `make fmax`, `make access-sweep` and `make model-runs` ran again on commit 51553b0 (the slices
+drawn, chgtol 3e-15): the highest clock at 0.85 V fell from 140 to 105 MHz at ss, -40 C and from 200 to
+155 MHz at tt, -40 C against the search before the slices were drawn (commit 638b474), still above the 50 MHz
+that the fall sequence's budget is set for; the read access at ss, -40 C, 0.85 V is 4.46 ns at 20 MHz
+(doc/data/).
