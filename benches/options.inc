@@ -10,7 +10,8 @@
 * macro_rw through with 0 wrong bits at the five points where looser settings had stopped it (fs and ff,
 * -40 C, 0.85 V; ss and sf, -40 C, 0.75 V; ss, 85 C, 0.85 V), in about 0.84 times the iterations of
 * 1e-15; 3e-15 ran three of them (fs and ff, -40 C, 0.85 V; ss, -40 C, 0.75 V) with 0 wrong bits in
-* 0.76 times (design runs).
+* 0.76 times (design runs), and then all twenty macro_rw points with 0 wrong bits in 0.74 to 0.80 times
+* (run O, the README).
 * Earlier, on the periphery before the fall sequence was rebuilt, 5e-15 stopped fs, -40 C, 0.85 V and
 * ss, -40 C, 0.75 V.
 * The default reltol (1e-3) stays: reltol = 2e-3 (0.76 times the iterations on the first 24 cycles of
