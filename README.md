@@ -42,6 +42,9 @@ Every figure below comes from a run named in its row:
   `array.toml`, `wdrv.toml` and `sense.toml` SIGNOFF PASS, `rowslice.toml` SIGNOFF OPEN (rowslice_rise,
   `signoff/pending`); `sram16x16.toml` **SIGNOFF PASS**: 52 of 52 spec items met, goals 23 of 23, planted
   faults 4 of 4 caught. 85 min 20 s wall, 636.5 CPU minutes.
+- **Run P**: `flow/bist_flow.sh` on commit a7ad6d3 (the self-test's constraints time A, D and WE against
+  the macro's setup of 2.0 ns and hold of 0.05 ns), 2026-12-27: 0 route violations, setup slack 4.526 /
+  4.802 ns and hold slack 0.338 / 0.144 ns (slow / fast), 187 s wall.
 - **Runs T**: design runs of the charge tolerance on the drawn slices (commit c943da2 with the options line
   changed, up to eight runs at a time on the 8 cores, 2026-12-26): `macro_rw` whole at its five hardest
   points and its first 10 cycles at tt, 1.2 V, 100 MHz, the window bench at its four points and the 30 `fall`
@@ -134,9 +137,9 @@ drawn yet. "Schematic" is a hand-written netlist alone.
 | model_access_085v: the same at 0.85 V, 20 MHz | 15 % | 3.60 % tt, 3.09 % ss, 3.31 % ff, 1.52 % sf, 5.76 % fs (met; 1.2 to 2.0 %, runs M and M3) | model, against transistors, extracted array and slices | O |
 | bist_bench: failed checks of the March C- bench on the model, nine cases with planted memory faults | 0 | 0 (met) | logic | O |
 | bist_reset: outputs unknown after reset in Icarus | 0 | 0 (met) | logic | O |
-| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | O |
-| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.817 / 5.523 ns (met) | logic | O |
-| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.346 / 0.147 ns (met) | logic | O |
+| flow_route: route violations in the stock OpenROAD flow, 100 MHz | 0 | 0 (met) | logic | P |
+| flow_setup_slow / flow_setup_fast: setup slack, 5 % derate | 0 ns | 4.526 / 4.802 ns (met) | logic | P |
+| flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.338 / 0.144 ns (met) | logic | P |
 | planted faults: four, each aimed at the row it must fail | caught | 4 of 4 caught: output_latch_polarity (drawn into `layout/sense.tcl`) 31 wrong bits and crossed_data_columns 2 in setup_hold_slow, wdrv_enable_phase (drawn into `layout/wdrv.tcl`) 364.0 uA in idd_100mhz, march_element_order 9 failed checks | | O |
 
 The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run of run O: the
@@ -272,7 +275,7 @@ the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every 
 | `make netlists` | rewrites the typed-out netlists, stimulus and start states from their generators |
 | `make model` | `model_check` at the typical corner: the block runs and whole-macro access transients at 1.2 and 0.85 V, the margin sweep and the model in Icarus (about 9 CPU minutes) |
 | `make bist` | the March C- self-test's bench on the model and its reset test, in Icarus |
-| `make flow` | the self-test through the kit's stock OpenROAD flow, with its slacks at the slow and fast corners (about 1.5 minutes on two threads) |
+| `make flow` | the self-test through the kit's stock OpenROAD flow, with its slacks at the slow and fast corners (about 3 minutes on two threads; 187 s in run P) |
 | `make hold-mismatch` | the bench of rows hold_*: one input path, 200 mismatch samples at each of the three window points (about 4 CPU minutes a point) |
 | `make datasheet-runs` | the datasheet's runs: `shmoo` (21 `macro_rw` runs at sf, 0.60 to 1.00 V, -40 to 85 C, about 20 CPU minutes each), `fmax` (the highest clock at 0.85 V at the five corners, -40 and 85 C, by bisection of the window bench on a 5 MHz grid; about 60 runs of 3 to 5 CPU minutes), `phases` (t_CH,min and t_CL,min at ss, -40 C at 0.85, 1.08 and 1.32 V, bisected to 0.1 ns; about 30 runs), `access-sweep` (30 `macro_access` runs), `model-runs` (`model_check` at the five corners) and `butterfly`; results in `doc/data/`, failures too |
 | `make plots` | draws `doc/img/{butterfly,shmoo,fmax,access,margins}.png` from those runs |
@@ -305,8 +308,9 @@ supply), so that the row is decoded before WLEN rises. `macro_window` holds the 
 window, with their complement outside it, at ss, -40 C, 0.85 V, at ff, 85 C, 1.32 V and at sf, -40 C, 0.75 V,
 and reads back both the word addressed and the word a late latch would have written (rows setup_hold_slow,
 setup_hold_fast and setup_hold_low). All other macro benches change A, D and WE 0.05 ns after each rising
-edge, and every input pin has the clock pin's driver and 10 fF of wire (the CLK pin's own gates are about
-12 fF), so the bench's times are the pins' to within about 0.1 ns (the window bench measures them).
+edge, and every input pin has the clock pin's driver and 10 fF of wire (the CLK pin drives 11.6 um of gate in
+`ctrl` and its 2 fF wire estimate), so the bench's times are the pins' to within about 0.1 ns (the window
+bench measures them).
 
 | timing (from CLK at the pin, 50 %) | ss -40 C 0.85 V | ss 1.08 V | ff 85 C 1.32 V | 0.75 V (stretch) |
 |---|---|---|---|---|

@@ -25,6 +25,8 @@ Every figure in this sheet names its source and its run:
   `array.toml`, `wdrv.toml` and `sense.toml` SIGNOFF PASS, `rowslice.toml` SIGNOFF OPEN (its rise row, Open
   items); `sram16x16.toml` SIGNOFF PASS: every specification row met, goals 23 of 23, planted faults 4 of 4
   caught (README). Every figure below marked run O comes from it.
+- **Run P**: `flow/bist_flow.sh` on commit a7ad6d3 (the self-test's constraints time A, D and WE against
+  the macro's setup of 2.0 ns and hold of 0.05 ns), 2026-12-27: the self-test's flow figures.
 - **Run N**: `.ci/run` in a fresh clone of commit f03165b (the write driver, sense stage and row slice drawn
   and extracted in every macro row), 2026-12-26: `array.toml`, `wdrv.toml` and `sense.toml` SIGNOFF PASS,
   `rowslice.toml` SIGNOFF OPEN (its rise row, Open items); `sram16x16.toml` SIGNOFF FAIL only on two planted
@@ -68,9 +70,10 @@ Every figure in this sheet names its source and its run:
 | VDD, VSS | supply | 0.85 to 1.32 V |
 
 Drive the inputs from standard-cell outputs. The benches drive every pin with `sg13g2_buf_4` and give each
-input 10 fF of wire; the CLK pin's own gates are about 12 fF since the fall-sequence rebuild (a data pin's about
-1 fF), so the clock reaches its pin a little later than the inputs reach theirs, and the pin rows measure the
-window at the pins. Each Q drives one standard-cell input and about 10 fF of wire (the benches' load).
+input 10 fF of wire. The CLK pin drives 11.6 um of gate in `ctrl` (the clock inverter, the latch-clock NOR
+and the wordline-enable gate) and its 2 fF wire estimate; each of A, D and WE drives 1.44 um, the first stage
+of its delay chain. So the clock reaches its pin a little later than the inputs reach theirs, and the pin rows
+measure the window at the pins. Each Q drives one standard-cell input and about 10 fF of wire (the benches' load).
 
 ## Cycle
 
@@ -267,12 +270,13 @@ charge test (3e-15 instead of 1e-15) places these edges up to 0.04 ns later (abo
 fall later and the whole sequence grew by about 5 % at every point; the race, which compares the replica
 with the real wordlines that WLEN also turns off, did not move.
 
-**Self-test** (logic, run O, the same as runs K and N): its bench on the model reports 0 failed checks over nine cases (fault-free at
+**Self-test** (logic; the bench and Icarus in run O, the flow in run P): its bench on the model reports 0 failed checks over nine cases (fault-free at
 1.2 V and at 0.85 V with the model's 0.85 V delays, stuck-at 0 and 1, a bit that cannot rise, coupling faults
 up and down, an aliased address, and a supply below the model's floor, each with its expected map of failing
 addresses); 0 unknown outputs after reset in Icarus; through the kit's stock OpenROAD flow at 100 MHz with a
-5 % derate, 0 route violations, setup slack 4.817 ns (slow) and 5.523 ns (fast), hold slack 0.346 ns (slow)
-and 0.147 ns (fast).
+5 % derate and the macro's setup of 2.0 ns and hold of 0.05 ns on A, D and WE, 0 route violations, setup
+slack 4.526 ns (slow) and 4.802 ns (fast), hold slack 0.338 ns (slow) and 0.144 ns (fast), each worst on a
+microcontroller input passed through to the macro's D.
 
 ## Curves
 
@@ -410,7 +414,7 @@ down r0 w1; down r1 w0; down r0 — once with a solid background (0x0000 and its
 checkerboard (0x5555 on even words, 0xAAAA on odd words, and the inverse), 320 operations in all. It drives
 A, D and WE from registers on the macro clock's rising edge, as the microcontroller does, and compares a
 read's Q at the next rising edge. With the macro's hold of 0.05 ns, the flip-flops that drive A, D and WE need
-no hold buffers.
+no hold buffers (the stock flow's only two, in run P, are delay cells on the start and rst_n inputs).
 
 | port | direction | function |
 |---|---|---|
