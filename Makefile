@@ -25,12 +25,29 @@ netlists:
 	$(PYTHON) benches/gen_stimulus.py
 	$(PYTHON) benches/blocks/gen_fall.py
 
-test: unit rules signoff pending
+# The macro's sign-off (about 100 minutes on 8 cores) runs in the foreground from the start; the unit
+# tests, the rule script and the leaf blocks' sign-offs (about 2 minutes together) run beside it, their
+# output held in build/logs and printed after the macro's. Both parts' failures fail the target.
+test: layout
+	@mkdir -p build/logs; \
+	$(MAKE) -k --no-print-directory unit check-rules signoff-blocks > build/logs/test-beside.log 2>&1 & beside=$$!; \
+	echo "== signoff run signoff/sram16x16.toml"; \
+	signoff run signoff/sram16x16.toml; macro=$$?; \
+	wait $$beside; others=$$?; \
+	echo "== the unit tests, the rule script and the leaf blocks' sign-offs (run beside the macro's)"; \
+	cat build/logs/test-beside.log; \
+	$(MAKE) --no-print-directory pending; \
+	test $$macro -eq 0 && test $$others -eq 0
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout signoff-blocks
+	@echo "== signoff run signoff/sram16x16.toml"
+	signoff run signoff/sram16x16.toml
+
+# the leaf blocks' configurations side by side (a minute or two); reads build/layout, which it does not draw
+signoff-blocks:
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(BLOCK_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -40,9 +57,7 @@ signoff: layout
 	for config in $(BLOCK_CONFIGS); do \
 	  echo "== signoff run $$config"; cat build/logs/signoff-$$(basename $$config .toml).log; \
 	done; \
-	test $$status -eq 0 || exit 1; \
-	echo "== signoff run signoff/sram16x16.toml"; \
-	signoff run signoff/sram16x16.toml
+	test $$status -eq 0
 
 pending:
 	@echo "== signoff/pending"
@@ -70,8 +85,10 @@ fall:
 	signoff sim -j 2 signoff/sram16x16.toml fall --corner tt,ss,ff,sf,fs --at vdd=0.75,0.85,1.32 --at temp=-40,85 --out build/fall
 
 # measure LU.b and the wide-metal spacing rules on the tiled array
-.PHONY: rules
-rules: layout
+.PHONY: rules check-rules signoff-blocks
+rules: layout check-rules
+
+check-rules:
 	$(PYTHON) layout/check_rules.py build/layout/array.gds --top array
 	@for leaf in $(LEAVES); do \
 	  $(PYTHON) layout/check_rules.py build/layout/$$leaf.gds --top $$leaf || exit 1; \

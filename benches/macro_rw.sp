@@ -14,8 +14,8 @@ macro_rw
 .param vdd=1.2 fclk=100e6
 * inputs launched at the stated hold, 0.05 ns after each rising edge at the pins
 .param per={1/fclk} tedge=50p thold=50p
-* transient options shared by every macro and block deck
-.include benches/options.inc
+* transient options of the functional benches (wrong bits only; every timing bench takes benches/options.inc)
+.include benches/options_function.inc
 
 .include benches/macro_pins.inc
 .include benches/macro_rw.pwl

@@ -1,4 +1,5 @@
-* Transient options shared by the macro, block and model decks (doc/design-notes.md)
+* Transient options shared by the macro timing, block and model decks (doc/design-notes.md); the functional
+* benches macro_rw and macro_words take benches/options_function.inc, the same line with reltol 1.5e-3
 *
 * Gear and KLU (15 % faster than Sparse). chgtol = 3e-15 C: every tri-state and NAND stack has a node
 * that floats while both devices beside it are off and is kicked past a rail when its gate moves inside

@@ -266,7 +266,7 @@ the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every 
 | command | what it does |
 |---|---|
 | `make` | writes and reads the checkerboard and its inverse in all 16 words at the typical corner (1.2 V, 27 C, 100 MHz) and prints `errors` and `wl_pch_gap_ns` |
-| `make test` | the unit tests, the layout rule script on the drawn array and leaf blocks, then `signoff run` on each configuration in `signoff/` (the leaf blocks' side by side, then the macro's), then the pending list; CI runs exactly this |
+| `make test` | `signoff run` on the macro's configuration, and beside it the unit tests, the layout rule script on the drawn array and leaf blocks and `signoff run` on the leaf blocks' configurations (side by side; their output is printed after the macro's), then the pending list; CI runs exactly this |
 | `make layout` | draws the cells and tiles the array (`build/layout/array.gds`), then each periphery leaf block (`build/layout/{wdrv,sense,rowslice}.gds`) |
 | `make rules` | measures LU.b and the wide-line spacing rules on the drawn array and on each drawn leaf block |
 | `make layout-png` | redraws `doc/img/hdcell.png`, `array.png`, `wdrv.png`, `sense.png` and `rowslice.png` |
@@ -326,7 +326,7 @@ bench measures them).
 |---|---|
 | `cells/` | one subcircuit a file: `hdcell`, `precharge`, `wdrv`, `sense` (hand-written); `rowslice`, `predec`, `rowdec` (wiring only) and `ctrl` (typed out by `cells/gen_rowdec.py` and `cells/gen_ctrl.py`, whose sizes and comments are hand-written); `array` and `sram16x16` (typed out by `cells/gen_netlists.py`) |
 | `layout/` | Magic scripts of the bitcell, tap and precharge cells and the tiling script; the periphery leaf blocks (`wdrv.tcl`, `sense.tcl`, `rowslice.tcl`) and their driver `leaf.tcl`; the rule script `check_rules.py`; `pictures.py` for the PNGs |
-| `benches/` | ngspice decks, one a bench; `macro_pins.inc` holds the drivers and loads they share; `*.pwl`, `*.expect` and `*.ic` are written by `benches/gen_stimulus.py`; `options.inc` holds the transient options that the macro, block and model decks share; `blocks/` holds the block benches (column, control, fall sequence, hold, and each drawn leaf's own `*_alone.sp`) and `crossings.py` runs them; `sweeps.py` and `plots.py` make the datasheet's runs and plots |
+| `benches/` | ngspice decks, one a bench; `macro_pins.inc` holds the drivers and loads they share; `*.pwl`, `*.expect` and `*.ic` are written by `benches/gen_stimulus.py`; `options.inc` holds the transient options that the macro timing, block and model decks share, and `options_function.inc` the functional benches' (`macro_rw`, `macro_words`: the same line with reltol 1.5e-3); `blocks/` holds the block benches (column, control, fall sequence, hold, and each drawn leaf's own `*_alone.sp`) and `crossings.py` runs them; `sweeps.py` and `plots.py` make the datasheet's runs and plots |
 | `measure/` | stimulus patterns, start states, read-back error count, access time, setup and hold window, keeper droop, control-block check, fall sequence and replica race (`fall.py`, with the pass gates' Vtn from `vtn.py`), bitcell margins |
 | `tests/` | pytest of `measure/`, the layout rule script, the crossings table and the generated files; `faults/` holds the planted faults |
 | `signoff/` | the configurations (`sram16x16.toml`, `array.toml`, and `wdrv.toml`, `sense.toml` and `rowslice.toml` with limits files of their own, not yet locked), the locked limits and `pending` |

@@ -646,3 +646,66 @@ drawn, chgtol 3e-15): the highest clock at 0.85 V fell from 140 to 105 MHz at ss
 155 MHz at tt, -40 C against the search before the slices were drawn (commit 638b474), still above the 50 MHz
 that the fall sequence's budget is set for; the read access at ss, -40 C, 0.85 V is 4.46 ns at 20 MHz
 (doc/data/).
+
+## CI levers measured on the drawn slices
+
+The landing of commit e6b7e72 (the same circuits and decks as run O) did not finish inside CI's 7,200 s, on
+a landing machine slower than run O's. Run Q, the whole CI on that commit on a host slower than run O's, took
+113 min 8 s and 835.3 CPU minutes (`macro_rw` at tt, 1.2 V, 100 MHz: 48,919 iterations, as in run O, but
+1,912 s of analysis against 1,414). In run Q the twenty `macro_rw` runs took 610 of the CPU minutes and ran in three waves on
+the 8 cores (8, 8 and 4 runs, ending at 33.5, 65.3 and 92.4 minutes into the macro's `spec`); the other rows
+filled the four free cores of the third wave and ended at 105.3 minutes, `macro_words` (16 minutes, the
+project's own row, so scheduled after every locked row) last. A profile of `macro_rw` (perf, 3 cycles at tt,
+1.2 V): 46 % in the PSP model's evaluation, 14 % in libm's pow, log and exp that it calls, 6 % in its
+Jacobian and right-hand-side loads; KLU's solve is a few per cent. Of the 145 accepted time points a cycle
+(tt, 1.2 V, 100 MHz), 38 % fall in the 0.85 ns after CLK falls (the fall sequence and the bitlines'
+precharge) and 28 % in the 0.5 ns after CLK rises.
+
+Design runs W, 2026-12-27, on `signoff sim`'s run folders of commit e6b7e72 with the options line or the
+pin sources changed, up to eight runs sharing the 8 cores (so only the iterations compare). The first 24
+cycles of `macro_rw` at tt, 1.2 V, 100 MHz (16 writes, 8 reads), against the decks' line (Gear, KLU, chgtol
+3e-15):
+
+| change | Newton iterations | accepted points | outputs' 50 % crossings against the decks' line |
+|---|---|---|---|
+| none (the decks' line) | 18,029 | 3,486 | - |
+| reltol 1.5e-3 | 15,550 (0.86) | 3,000 | within 10.0 ps |
+| chgtol 4e-15 | 16,739 (0.93) | 3,232 | within 4.1 ps |
+| minbreak 30 ps (the clock ramp's end and the inputs' ramp start, 12 ps apart, merged) | 17,484 (0.97) | 3,189 | within 24.0 ps |
+| ngspice's default chgtol, cshunt 1e-17 (a capacitor from every node to ground) | 13,831 (0.77) | 2,518 | within 14.3 ps |
+| cshunt 1e-17 alone | 18,015 (1.00) | 3,484 | - |
+
+Whole runs:
+
+| change | point | outcome |
+|---|---|---|
+| the pins' PWL sources as behavioural sources pwl(time, ...), which set no breakpoints | tt, 1.2 V, 100 MHz | stops at 14.93 ns ('Timestep too small'), 40 ps before a CLK ramp |
+| default chgtol, cshunt 1e-17 | fs, -40 C, 0.85 V, 20 MHz | stops at 78.9 ns |
+| default chgtol, cshunt 1e-16 | ss, -40 C, 0.75 V, 10 MHz | stops at 260.3 ns, in a write: WL_w1 rises from -0.02 to 0.67 V inside one step, with the input chains' stack nodes at 1.015 V (VDD 0.75 V) and -0.25 V |
+| Sparse instead of KLU, default chgtol | fs, -40 C, 0.85 V, 20 MHz | stops at 278.9 ns, as KLU did |
+| chgtol 4e-15 | fs, -40 C, 0.85 V, 20 MHz | 0 wrong bits, 48,672 iterations (run O 52.3k) |
+| chgtol 4e-15 | ss, -40 C, 0.75 V, 10 MHz | 0 wrong bits, 51,088 (54.3k) |
+| reltol 1.5e-3 | ff, -40 C, 0.85 V, 20 MHz | 0 wrong bits, 43,117 (48.2k) |
+| reltol 1.5e-3 | ss, 85 C, 0.85 V, 20 MHz | 0 wrong bits, 43,061 (49.6k) |
+| reltol 1.5e-3 | fs, -40 C, 0.85 V, 20 MHz | 0 wrong bits, 44,300 (52.3k) |
+
+Each stop named the bench's CLK driver's inner node (`xdclk.net1`) as the trouble, but the saved nodes show
+the cause where the earlier default-chgtol stop had it: with a loose charge test the input chains' stack nodes
+float past the rails and a whole wordline edge lands inside one step. Seven further whole runs with the
+default chgtol and cshunt (1e-16 at fs, -40 C, 0.85 V and 1e-17 at ss, -40 C, 0.75 V after about 20
+minutes; 1e-16 at five other points after about 7) were stopped by hand, undecided, once the stop above had
+ruled that line out. The breakpoints cost little, and
+merging them moves the clock edge that the bench launches its inputs against.
+
+Kept: the functional benches, `macro_rw` and `macro_words`, whose only figure is the count of wrong bits
+read back, take reltol 1.5e-3 in a line of their own (`benches/options_function.inc`); every timing, current
+and block bench keeps the shared line. A second set of whole runs with the kept line (design runs W2, below)
+covers the supply corners that the first set did not. `make test` now runs the unit tests, the rule script
+and the leaf blocks' configurations beside the macro's sign-off instead of before it (about two minutes of
+wall time).
+
+Design runs W2 (`signoff sim` of `macro_rw` with the kept line, eight at once on the 8 cores, 2026-12-27):
+0 wrong bits at ss, -40 C, 0.75 V, 10 MHz (47,349 iterations; run O 54.3k), sf, -40 C, 0.75 V (45,395;
+51.7k), ss, -40 C, 1.08 V, 100 MHz (44,270; 50.9k), sf, -40 C, 0.85 V, 20 MHz (44,349; 50.6k) and tt, -40 C,
+0.85 V (45,522; 51.3k), and at three points colder than any row names for them, tt, ff and fs at -40 C,
+0.75 V, 10 MHz (46,072, 46,016 and 47,787 iterations).
