@@ -140,13 +140,16 @@ of ``signoff/sram16x16.toml`` and ``signoff/array.toml``; open items also stand 
        points, the 50 MHz window 0 wrong bits (runs V, README); the whole CI has not run on this commit
    * - CI does not fit a two-core machine: about 470 CPU minutes then, 918 in run K on a slower host
      - high
-     - Cheaper transients: the crisper fall sequence, one shared options line (``benches/options.inc``),
-       and the planted fault of crossed data columns aimed at the seven-cycle window bench
+     - Cheaper transients: the crisper fall sequence, one shared options line (``benches/options.inc``)
+       and the functional benches' own (``benches/options_function.inc``, reltol 1.5e-3), the planted
+       fault of crossed data columns aimed at the seven-cycle window bench, the quick checks beside the
+       macro's sign-off
      - ``.ci/run``'s printed CPU minutes; the cost table in the README
-     - open: reltol 2e-3 stopped two ``macro_rw`` runs in run L, so the default reltol stays; the rebuilt
-       fall sequence saved 8 % and chgtol 3e-15 a further quarter of the iterations: 636.5 CPU minutes
-       and 85 min 20 s on 8 cores in run O (README), about 320 minutes on two; ``ci_time`` in
-       ``signoff/pending``
+     - open: reltol 2e-3 stopped two ``macro_rw`` runs in run L, so the timing benches keep reltol 1e-3;
+       the rebuilt fall sequence saved 8 %, chgtol 3e-15 a further quarter and the functional benches'
+       reltol 1.5e-3 a further 9 to 15 % of ``macro_rw``'s iterations: 682.6 CPU minutes and 90 min 55 s
+       on 8 cores in run R, against 835.3 and 113 min 8 s in run Q on the same host (README), about 340
+       minutes on two; ``ci_time`` in ``signoff/pending``
    * - A hold of 0.05 ns has no mismatch evidence: the latch clock is shared by 21 latches, each input's
        delay chain is its own
      - high

@@ -36,6 +36,24 @@ The datasheet for users of the macro, its model and its self-test is `doc/datash
 
 Every figure below comes from a run named in its row:
 
+- **Run R**: `.ci/run` in a fresh clone of commit f35a8ce (the functional benches `macro_rw` and
+  `macro_words` at reltol 1.5e-3; the unit tests, rule script and leaf sign-offs beside the macro's) with the
+  specification's lock beside it, empty HOME, 8 cores of run Q's host, nothing else running, 2026-12-27: 386
+  unit tests passed, the rule script passed; `array.toml`, `wdrv.toml` and `sense.toml` SIGNOFF PASS,
+  `rowslice.toml` SIGNOFF OPEN (rowslice_rise, `signoff/pending`); `sram16x16.toml` **SIGNOFF PASS**: 52 of
+  52 spec items met, goals 23 of 23, planted faults 4 of 4 caught. 90 min 55 s wall, 682.6 CPU minutes
+  (run Q 113 min 8 s and 835.3 on the same host). Its table of figures (`values.csv`) equals run Q's in every row
+  and digit and gives every run O figure of the results table below: the functional benches' line moved no
+  row's figure.
+- **Run Q**: `.ci/run` in a fresh clone of commit e6b7e72 (the circuits and decks of run O) with the
+  specification's lock beside it, empty HOME, 8 cores of a host slower than run O's, nothing else running,
+  2026-12-27: 386 unit tests passed, every configuration's verdict as in run O; 113 min 8 s wall, 835.3
+  CPU minutes (the landing of e6b7e72 did not finish inside CI's 7,200 s). Its CPU seconds stand beside run
+  R's in the cost table below.
+- **Runs W and W2**: design runs of the CI levers on `signoff sim`'s run folders of commit e6b7e72 with the
+  options line or the pin sources changed (W), and `signoff sim` of `macro_rw` at eight points with the
+  functional benches' line (W2), up to eight runs at a time on the 8 cores, 2026-12-27 (design notes, "CI
+  levers measured on the drawn slices").
 - **Run O**: `.ci/run` in a fresh clone of commit e778135 (the decks' chgtol 3e-15 instead of 1e-15, the
   output latch's planted fault drawn into the sense stage's layout), empty HOME, 8 cores, nothing else
   running, 2026-12-26. 386 unit tests passed, the rule script passed (array and the three drawn leaves);
@@ -109,11 +127,11 @@ drawn yet. "Schematic" is a hand-written netlist alone.
 
 | row | limit | figure | from | run |
 |---|---|---|---|---|
-| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | O |
-| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | O |
-| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array and slices | O |
-| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | 0 at all ten points (met) | transistors, extracted array and slices | O |
-| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array and slices | O |
+| rw_typical: wrong bits, checkerboard and inverse, tt 1.2 V 27 C 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | R |
+| rw_words: 16 distinct words and columns, tt 100 MHz | 0 | 0 (met) | transistors, extracted array and slices | R |
+| rw_corners: every corner at its own supply, 100 MHz | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array and slices | R |
+| rw_085v: 0.85 V 20 MHz, every corner, -40 and 85 C | 0 | 0 at all ten points (met) | transistors, extracted array and slices | R |
+| rw_075v (stretch): 0.75 V 10 MHz, every corner at its own temperature | 0 | 0 at tt, ss, ff, sf and fs (met) | transistors, extracted array and slices | R |
 | access_ss: read access, ss 1.08 V, -40 and 85 C | 4 ns | 1.770 ns at -40 C, 1.770 ns at 85 C (met; 1.762 / 1.761 ns with chgtol 1e-15, run N; 1.554 / 1.555 ns with the array alone drawn, run M) | transistors, extracted array and slices | O |
 | access_ss_3ns (stretch) | 3 ns | 1.770 ns (met) | transistors, extracted array and slices | O |
 | read-side SNM, mean - 4 sigma, 0.85 V, worst of ten points | 30 mV | 78.0 mV at ff 85 C (met) | schematic bitcell, 200 samples a point | O |
@@ -142,9 +160,9 @@ drawn yet. "Schematic" is a hand-written netlist alone.
 | flow_hold_slow / flow_hold_fast: hold slack, 5 % derate | 0 ns | 0.338 / 0.144 ns (met) | logic | P |
 | planted faults: four, each aimed at the row it must fail | caught | 4 of 4 caught: output_latch_polarity (drawn into `layout/sense.tcl`) 31 wrong bits and crossed_data_columns 2 in setup_hold_slow, wdrv_enable_phase (drawn into `layout/wdrv.tcl`) 364.0 uA in idd_100mhz, march_element_order 9 failed checks | | O |
 
-The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run of run O: the
-least gap is 0.213 ns (ff, 1.32 V, 100 MHz) and 0.530 ns at 0.85 V (ff, 85 C) (`wl_pch_gap_ns`; 0.212 and
-0.527 ns in run N with chgtol 1e-15; 0.195 and 0.486 ns in runs M and M2 with the array alone drawn; 0.98 and 2.15 ns in run K, before the rebuilt fall
+The far-end write wordline is below 0.3 V before PCH_B falls in every `macro_rw` run of run R: the
+least gap is 0.212 ns (ff, 1.32 V, 100 MHz) and 0.531 ns at 0.85 V (ff, 85 C) (`wl_pch_gap_ns`; 0.213 and
+0.530 ns in runs O and Q with the shared line's reltol 1e-3; 0.212 and 0.527 ns in run N with chgtol 1e-15; 0.195 and 0.486 ns in runs M and M2 with the array alone drawn; 0.98 and 2.15 ns in run K, before the rebuilt fall
 sequence started the precharge sooner after the wordlines, as the race rows require). The margin goals per
 point (mean minus four sigma of 200 fixed-seed samples, run O; the same as runs N, M and
 K's, the cell being unchanged):
@@ -213,47 +231,56 @@ to 1.556 ns with the fall-sequence rebuild (runs V).
 ### Simulation cost
 
 CPU seconds of ngspice's analysis (its own `rusage`) and, for `macro_rw`, its Newton iterations in
-thousands: run O on commit e778135 (chgtol 3e-15; eight runs at a time on the 8 cores, about 29 ms an
-iteration), with run N's (chgtol 1e-15, the same circuits) beside them:
+thousands: run R on commit f35a8ce (the functional benches `macro_rw` and `macro_words` at reltol 1.5e-3,
+chgtol 3e-15; eight runs at a time on the 8 cores), with run Q's (commit e6b7e72, every deck at the shared
+line's reltol 1e-3; the same host) beside them. Run O's host, faster a Newton iteration, took 1,414 s for
+the same 48.9k iterations of `macro_rw` at tt, 1.2 V, 100 MHz that took 1,912 s in run Q.
 
 | `macro_rw` point | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `macro_rw`, own supply, 100 MHz (66 cycles) | 1,414 (48.9k; run N 2,033, 64.6k) | 1,451 (50.9k; 2,122, 67.9k) | 1,375 (46.4k; 1,899, 58.0k) | 1,414 (49.2k; 1,991, 66.0k) | 1,354 (46.8k; 1,957, 61.0k) |
-| `macro_rw`, 0.85 V, 20 MHz, -40 C | 1,455 (51.3k; 1,996, 67.5k) | 1,533 (53.0k; 2,185, 69.3k) | 1,364 (48.2k; 1,944, 63.6k) | 1,457 (50.6k; 1,961, 67.1k) | 1,479 (52.3k; 2,113, 69.2k) |
-| `macro_rw`, 0.85 V, 20 MHz, 85 C | 1,312 (46.6k; 1,949, 61.9k) | 1,477 (49.6k; 1,973, 64.8k) | 1,292 (45.0k; 1,688, 58.0k) | 1,338 (45.9k; 1,930, 61.9k) | 1,338 (46.7k; 1,874, 62.5k) |
-| `macro_rw`, 0.75 V, 10 MHz | 1,447 (49.7k; 1,854, 64.2k) | 1,551 (54.3k; 2,153, 72.3k) | 1,335 (45.5k; 1,817, 58.7k) | 1,470 (51.7k; 2,090, 66.4k) | 1,428 (49.0k; 1,984, 64.1k) |
+| `macro_rw`, own supply, 100 MHz (66 cycles) | 1,592 (42.1k; run Q 1,912, 48.9k) | 1,659 (44.3k; 1,922, 50.9k) | 1,503 (40.3k; 1,778, 46.4k) | 1,619 (42.1k; 1,898, 49.2k) | 1,526 (40.6k; 1,821, 46.8k) |
+| `macro_rw`, 0.85 V, 20 MHz, -40 C | 1,715 (45.5k; 1,963, 51.3k) | 1,769 (46.9k; 1,996, 53.0k) | 1,627 (43.1k; 1,747, 48.2k) | 1,586 (44.3k; 1,772, 50.6k) | 1,587 (44.3k; 1,885, 52.3k) |
+| `macro_rw`, 0.85 V, 20 MHz, 85 C | 1,591 (42.0k; 1,835, 46.6k) | 1,602 (43.1k; 1,753, 49.6k) | 1,448 (39.4k; 1,671, 45.0k) | 1,492 (40.9k; 1,701, 45.9k) | 1,545 (42.5k; 1,757, 46.7k) |
+| `macro_rw`, 0.75 V, 10 MHz | 1,581 (44.6k; 1,896, 49.7k) | 1,406 (47.3k; 1,998, 54.3k) | 1,145 (39.0k; 1,673, 45.5k) | 1,342 (45.4k; 1,821, 51.7k) | 1,328 (43.8k; 1,833, 49.0k) |
 
-| bench | run O | run N |
+| bench | run R | run Q |
 |---|---|---|
-| `macro_words`, tt 1.2 V, 100 MHz (34 cycles) | 677 | 1,105 |
-| `macro_idd`, tt 1.2 V, 100 MHz (11 cycles) | 252 | 326 |
-| `macro_access`, ss 1.08 V, -40 / 85 C (6 cycles) | 132 / 131 | 187 / 160 |
-| `macro_window` (7 cycles): ss -40 C 0.85 V 20 MHz / 50 MHz, ff 85 C 1.32 V, sf -40 C 0.75 V | 188 / 198 / 175 / 216 | 294 / 240 / 275 / 305 |
-| `macro_keeper`, 1.32 V, 85 C, ff / fs | 67 / 75 | 102 / 94 |
-| `fall`, 30 points (the DC sweep for Vtn and two cycles) | 800 in all | 1,090 in all |
-| `model_check` a corner (its own `model_check_cpu_s`, all its decks) | 647 tt, 701 ss, 630 ff, 641 sf, 621 fs | 920 tt, 962 ss, 810 ff, 963 sf, 882 fs |
-| `hold`, 200 samples at one window point (one input path) | not timed (its deck prints no `rusage`) | not timed |
-| the four planted faults, side by side after the rows (each one patched copy, its build and its row) | 232 s of wall time | - |
-| the three leaf configurations (`wdrv`, `sense`, `rowslice`: DRC, LVS, extraction, one row at five corners), side by side | under a minute of wall time in all | under a minute |
+| `macro_words`, tt 1.2 V, 100 MHz (34 cycles; reltol 1.5e-3 in run R) | 689 (21.7k iterations) | 964 (25.3k) |
+| `macro_idd`, tt 1.2 V, 100 MHz (11 cycles) | 241 | 299 |
+| `macro_access`, ss 1.08 V, -40 / 85 C (6 cycles) | 139 / 134 | 142 / 137 |
+| `macro_window` (7 cycles): ss -40 C 0.85 V 20 MHz / 50 MHz, ff 85 C 1.32 V, sf -40 C 0.75 V | 231 / 230 / 215 / 240 | 291 / 253 / 267 / 283 |
+| `macro_keeper`, 1.32 V, 85 C, ff / fs | 90 / 88 | 113 / 113 |
+| `model_check`, `fall`, `hold`, `cell_margins` | the same decks in both runs, and the same iterations where they print them | |
+| the four planted faults, side by side after the rows | 280 s of wall time | 302 s |
+| the unit tests, the rule script and the four leaf configurations | beside the macro's sign-off (about 1 min 45 s of wall time) | about 2 min 20 s before it |
 
-The seconds a run vary by about 10 % with the load beside it; the iterations are the lasting figure.
-Newton iterations a cycle of `macro_rw` at tt, 1.2 V, 100 MHz: 1,020 in run K, 943 with the rebuilt fall
-sequence (runs V), 980 with the slices extracted (run N), 741 with chgtol 3e-15 (run O). Levers measured
-on the first cycles of `macro_rw` at tt, 1.2 V, 100 MHz, and the whole runs that decided them, are in the
-design notes ("CI levers measured on the rebuilt fall sequence", "The charge tolerance on the drawn
-slices"). Kept: the rebuilt fall sequence (62,211 iterations and 1,906 CPU s for the whole tt, 1.2 V run
-against run K's 67,322 and 2,271; design run); chgtol 3e-15 instead of 1e-15 (48,919 iterations and
-1,414 s against run N's 64,648 and 2,033; 0.74 to 0.80 times the iterations at the twenty `macro_rw` points); the
-planted fault of crossed data columns runs the seven-cycle window bench instead of the 34-cycle
-`macro_words`. Not kept: ngspice's default chgtol (0.58 times the iterations on the first 10 cycles) still
-stops `macro_rw` at fs, -40 C, 0.85 V; reltol 2e-3 stopped two of the twenty runs in run L; reltol 4e-3,
-trapezoidal integration and chgtol 5e-15 each stopped at least one hard case on the periphery before the
-fall-sequence rebuild; Gear's maxord 3 or 4 takes the same steps as 2; the kit's model card an instance
-costs memory, not time (design notes). The whole CI took 636.5 CPU minutes and 85 min 20 s on this host
-in run O, nothing else running (run N: 868.1 and 118 min 18 s), against the 230 that two cores allow in
-120 minutes: `ci_time` stands in `signoff/pending`. The landings of commits a5eb116 and 6d43cd1 passed CI
-in 6,499 s and 6,980 s on the landing machine, and that of a162436 (chgtol 1e-15 with the slices drawn)
-did not finish inside 7,200 s. No row, corner, temperature, sample or cycle was dropped.
+Only `macro_rw` and `macro_words` changed their decks between the two runs; the other benches took the same
+iterations, and their seconds differ with the load beside them (about 20 %). The twenty `macro_rw` runs took
+511.0 CPU minutes in run R against 610.5 in run Q, 0.85 to 0.91 times the iterations, all with 0 wrong bits.
+In run Q they ran in three waves on the 8 cores (8, 8 and 4 runs, the last ending 92.4 minutes into the
+macro's `spec`), and the rows scheduled after them (the specification's rows first, then the project's, so
+`macro_words` last) ended at 105.3 minutes; in run R the twenty ended 75.3 minutes in and `macro_words`, again last, at 85.9
+(`spec` 5,167 s). Newton iterations a cycle of `macro_rw` at tt, 1.2 V, 100 MHz: 1,020 in run K, 943 with the rebuilt
+fall sequence (runs V), 980 with the slices extracted (run N), 741 with chgtol 3e-15 (runs O and Q), 638 with
+the functional benches' reltol 1.5e-3 (run R). Levers measured on the first cycles of `macro_rw` at tt, 1.2 V,
+100 MHz, and the whole runs that decided them, are in the design notes ("CI levers measured on the rebuilt fall
+sequence", "The charge tolerance on the drawn slices", "CI levers measured on the drawn slices"). Kept: the
+rebuilt fall sequence; chgtol 3e-15 instead of 1e-15 for every deck (0.74 to 0.80 times the iterations at the
+twenty `macro_rw` points, run O); reltol 1.5e-3 for the functional benches alone (run R); the planted fault of
+crossed data columns on the seven-cycle window bench instead of the 34-cycle `macro_words`; the quick checks
+beside the macro's sign-off. Not kept: ngspice's default chgtol, alone, with a shunt capacitor on every node or
+with Sparse instead of KLU, stops `macro_rw` at fs, -40 C, 0.85 V or ss, -40 C, 0.75 V; reltol 2e-3 stopped
+two of the twenty runs in run L; reltol 4e-3 and trapezoidal integration each stopped a hard case, and chgtol 5e-15
+two on the periphery before the fall-sequence rebuild; pin sources without breakpoints stop at tt;
+merging the clock's and the inputs' breakpoints (0.97 times) moves the outputs by 24 ps; Gear's maxord 3 or 4
+takes the same steps as 2; the kit's model card an instance costs memory, not time, and a profile puts 66 % of
+an iteration in the PSP model's evaluation. The whole CI took 90 min 55 s and 682.6 CPU minutes in run R, and
+113 min 8 s and 835.3 in run Q, on this host; 85 min 20 s and 636.5 in run O on a faster one. The landings of
+commits a5eb116 and 6d43cd1 passed CI in 6,499 s and 6,980 s and that of 6ddaf60 (run O's circuits and decks) in
+4,516 s on the landing machine, while those of a162436 (chgtol 1e-15 with the slices drawn) and e6b7e72 (run Q's
+commit) did not finish inside 7,200 s. Two cores would need about 340 minutes for run R's 682.6 CPU minutes,
+against the 230 that they allow in 120: `ci_time` stands in `signoff/pending`. No row, corner, temperature,
+sample or cycle was dropped.
 
 ## Use
 

@@ -20,6 +20,10 @@ Every figure in this sheet names its source and its run:
 - **model**: `model/sram16x16_model.sv` with parameters that `model_check` measured at the same corner;
 - **logic**: the self-test in Icarus and through the kit's stock OpenROAD flow.
 
+- **Run R**: `.ci/run` in a fresh clone of commit f35a8ce (the functional benches `macro_rw` and
+  `macro_words` at reltol 1.5e-3), 2026-12-27: the same verdicts as run O, `sram16x16.toml` SIGNOFF PASS with
+  goals 23 of 23 and planted faults 4 of 4, and every figure that the README's results table gives for
+  run O; the figures below marked run O stand for both runs.
 - **Run O**: `.ci/run` in a fresh clone of commit e778135 (the decks' charge tolerance chgtol 3e-15
   instead of 1e-15; the output latch's planted fault drawn into the sense stage's layout), 2026-12-26:
   `array.toml`, `wdrv.toml` and `sense.toml` SIGNOFF PASS, `rowslice.toml` SIGNOFF OPEN (its rise row, Open
@@ -437,11 +441,12 @@ ahead of this block's clock tree.
 
 These stand in `signoff/pending`, which CI prints, each with its reason and its best figure:
 
-- CI's time: the decks need a charge tolerance of 3e-15 C at the default reltol (ngspice's default, 1e-14 C,
-  still stops `macro_rw` at fs, -40 C, 0.85 V); 3e-15 takes about 0.76 times the Newton iterations of the
-  1e-15 used before, and the rebuilt fall sequence saved about 8 % (design notes). The whole CI took 636.5 CPU
-  minutes and 85 min 20 s on this host's 8 cores (run O; 868.1 CPU minutes with 1e-15, run N), against the
-  230 that a two-core machine allows in 120 minutes.
+- CI's time: the decks need a charge tolerance of 3e-15 C (ngspice's default, 1e-14 C, still stops
+  `macro_rw` at fs, -40 C, 0.85 V); 3e-15 takes about 0.76 times the Newton iterations of the 1e-15 used
+  before, the rebuilt fall sequence saved about 8 %, and the functional benches (`macro_rw`, `macro_words`)
+  at reltol 1.5e-3 a further 9 to 15 % (design notes). The whole CI took 682.6 CPU minutes and 90 min 55 s on
+  8 cores (run R; 835.3 and 113 min 8 s on the same host before the functional benches' line, run Q),
+  against the 230 that a two-core machine allows in 120 minutes.
 - The map and the crossings table are the periphery's before the
   fall-sequence rebuild (Sweeps and Crossings, above).
 

@@ -709,3 +709,12 @@ Design runs W2 (`signoff sim` of `macro_rw` with the kept line, eight at once on
 51.7k), ss, -40 C, 1.08 V, 100 MHz (44,270; 50.9k), sf, -40 C, 0.85 V, 20 MHz (44,349; 50.6k) and tt, -40 C,
 0.85 V (45,522; 51.3k), and at three points colder than any row names for them, tt, ff and fs at -40 C,
 0.75 V, 10 MHz (46,072, 46,016 and 47,787 iterations).
+
+Run R, the whole CI on commit f35a8ce (this line and `make test`'s new order; `.ci/run` in a fresh clone with
+the specification's lock beside it, empty HOME, run Q's host, nothing else running): SIGNOFF PASS on
+`sram16x16.toml` (52 of 52, goals 23 of 23, faults 4 of 4), the leaf configurations as before, in 90 min 55 s
+and 682.6 CPU minutes against run Q's 113 min 8 s and 835.3. The twenty `macro_rw` runs took 0.85 to 0.91 times
+run Q's iterations and 511.0 CPU minutes against 610.5, all with 0 wrong bits, and ended 75.3 minutes into
+`spec` (run Q 92.4); `macro_words` took 21,743 iterations against 25,346. The table of figures (`values.csv`)
+is run Q's to the last digit; the least `wl_pch_gap_ns` moved from 0.213 to 0.212 ns at ff, 1.32 V and from
+0.530 to 0.531 ns at 0.85 V. Two cores would still need about 340 minutes (`ci_time`).
