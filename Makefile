@@ -25,7 +25,7 @@ netlists:
 	$(PYTHON) benches/gen_stimulus.py
 	$(PYTHON) benches/blocks/gen_fall.py
 
-# The macro's sign-off (about 100 minutes on 8 cores) runs in the foreground from the start; the unit
+# The macro's sign-off (about 90 minutes on 8 cores in run R) runs in the foreground from the start; the unit
 # tests, the rule script and the leaf blocks' sign-offs (about 2 minutes together) run beside it, their
 # output held in build/logs and printed after the macro's. Both parts' failures fail the target.
 test: layout

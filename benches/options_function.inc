@@ -8,7 +8,10 @@
 * crossings within 10 ps of the shared line's; whole runs at the three points where a looser line had stopped
 * macro_rw before (ff, -40 C, 0.85 V and ss, 85 C, 0.85 V under reltol 2e-3; fs, -40 C, 0.85 V under the
 * default chgtol) ran through with 0 wrong bits in 0.85 to 0.89 times run O's iterations (design runs W).
+* The stated hold is judged by the window benches (rows setup_hold_*, setup_pins_*, hold_pins_*), which keep
+* the shared line; these benches only launch their inputs at it.
 * Not kept: reltol 2e-3 stopped two of the twenty macro_rw runs in run L; chgtol 4e-15 (0.93 times the
-* iterations) alone; minbreak 30 ps (0.97 times) moves the outputs' crossings by 24 ps, as the clock ramp's
-* end stops being a breakpoint.
+* iterations, 0 wrong bits at fs, -40 C, 0.85 V and ss, -40 C, 0.75 V) was not tried together with reltol
+* 1.5e-3 and is not taken; minbreak 30 ps (0.97 times) moves the outputs' crossings by 24 ps, as the clock
+* ramp's end stops being a breakpoint.
 .options method=gear klu chgtol=3e-15 reltol=1.5e-3
